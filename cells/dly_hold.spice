@@ -1,0 +1,36 @@
+* dly_hold: battery-assist hold time, C/ib ramp from a mirror of ib
+.subckt dly_hold run done ib voutc gnd
+
+* ib diode: the bias block sinks 20 nA out of ib; W/L 0.5/4, VSG about 0.36 V
+XPd ib ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* run inverter
+XMrbn rb run gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMrbp rb run voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ramp: 1:1 copy of ib into 1.71 pF while run is high, t = C Vtrip / ib = 50 us
+XP1 p1d ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP1s vx rb p1d voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XC1 vx gnd cap_cmim w=33.7u l=33.7u
+* reset: 1.71 pF from 1 V in about 100 ns; with ib at 0 its off-leakage outweighs
+* XP1's, so vx stays within a few mV of gnd however long run stays high
+XMr vx rb gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCw1 vx gnd cparasitic c=10f
+
+* trip: hv NMOS against 2 ib, then 1 ib once tripped (hysteresis, snaps u low)
+* hv: trips at VGS about 0.58 V at 40 nA, and leaks 0.01 pA, so with ib at 0 the
+* pull-ups' pA hold u high and done low
+XMt u vx gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2 u ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP2b p2d ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP2s u done p2d voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* run low pulls u high at once: done falls within a gate delay
+XPr u run voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCw2 u gnd cparasitic c=3f
+
+* output: one stdcell input
+XMdn done u gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMdp done u voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCw3 done gnd cparasitic c=2f
+XCw4 ib gnd cparasitic c=5f
+.ends dly_hold

@@ -1,0 +1,114 @@
+Design review of the plan
+=========================
+
+Reviewers who had no part in the plan read the specification, the locked limits and the plan, and
+worked concrete cases through it by hand; nothing was simulated in the review itself. Eleven findings
+(R1-R11) came from a first round and two more (M1, M2) from a second one. The table gives each failing
+case, its severity, the fix that the design carries or the reason for none, and the test or run that
+covers it. A covering run named as "pending" is listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 1 mA held after the rising step: assist mode falling back to idle bias at every CP_LD high
+       lets each later load-dump cycle dip to 0.937 V, so tR+ never ends.
+     - breaks tr_rise
+     - Assist mode holds until CP_LD has stayed high for t_hold (dly_hold, 35-65 us over the
+       corners on the block bench, restarted by every CP_LD low); CP_LD keeps its burst bias
+       throughout.
+     - load_step holds 1 mA for 250 us and prints vo_cycle_min_v and assist_cycles; the logic's
+       own bench (pending).
+   * - R2
+     - ss_cold, vB 1.6 V: the cross-coupled selector alone cannot carry the drivers' current, and
+       vmax sags to vO.
+     - breaks tr_rise, undershoot, wake
+     - vmax_sel's pair only decides; a 200 um pass PMOS with its gate at ground carries vmax, with
+       20 pF of hv NMOS gate capacitance.
+     - blk_vmax_sel: 52 mV drop at ss_cold under 25 uA plus 8 pC at 1.2 MHz; load_step prints
+       vmax_margin_v.
+   * - R3
+     - ss_cold, light load: a slow burst loop adds a whole packet after vO crosses the upper trip,
+       and vO stays above 1.05 V for tens of ms.
+     - breaks wake and the 1.05 V window
+     - CP_LD's rising trip at 0.990 V; CP_LD's burst delay is 69-252 ns on a 1 mV/ns ramp but
+       0.9-1.1 us on a 9 mV/us ramp (blk_hcmp_n), over the 0.5 us asked for.
+     - load_step prints t_high_after_fall_us; wake; the burst delay on a slow ramp is on the
+       pending list.
+   * - R4
+     - CP_MPP and CP_LD edges within gate delays, or a harvest packet in flight when CP_LD falls:
+       L energized from VOUT through MOI and MGB.
+     - breaks undershoot, tr_rise
+     - A mutex of two cross-coupled sg13g2 NAND cells grants a packet or assist, never both;
+       CP_LD low ends an energize at once and drains it to VOUT; MGB's harvest enable needs MI
+       sensed on and MOI sensed off after the drivers.
+     - Gate-level run of the netlist (abort and entry sequence); the logic's own bench with the
+       edge sweep (pending).
+   * - R5
+     - ff_hot, vB 2.0 V: an lv delay cell on VBAT's path and a zcd input on LXB see more than their
+       rating.
+     - breaks the function
+     - dly_eb's VBATC path is hv only; zcd's inputs reach lv devices only through hv protectors
+       whose gates are on VOUTC.
+     - blk_dly_eb prints lv_peak_v (1.07-1.15 V); blk_drv prints lv_peak_v (at most 1.20 V).
+   * - R6
+     - ss_cold, vB 1.6 V: the zcd-to-switch chain runs 30-60 ns, so each buck packet would start
+       with reverse current.
+     - breaks tr_rise, undershoot at ss_cold
+     - zcd trips with the drain current still flowing (3.6-4.5 mV across the switch on a slow
+       ramp); the next buck energize starts from the zcd edge in the logic, 10-17 ns through drv.
+     - tes prints the drain end (0.39 mA left at tt); blk_zcd; blk_drv prints turn_ns.
+   * - R7
+     - LX rings with L after every drain, injects substrate current and costs 10^4-10^5 time points
+       a packet.
+     - breaks CI's time limit
+     - MD: a transmission gate and 2.7 kOhm of rppd across L, on whenever no packet is in flight,
+       power-down included.
+     - tes prints lx_ring_mv and lxb_min_v; every bench prints cpu_s.
+   * - R8
+     - ff_hot: a too-small ipk_B and a slow first CP_LD trip give tR+ of 20-74 us.
+     - breaks tr_rise at ff_hot
+     - dly_eb times (vB - vO) x tEB = 0.45 V us (0.34-0.59 V us over the corners); CP_LD has a
+       source-coupled dv/dt boost on its tail; its first trip is 2.5-2.7 us at every corner.
+     - blk_hcmp_n tp_ld_us; blk_dly_eb vt_product_vus; load_step at every corner.
+   * - R9
+     - A delay timed by the reference over rhigh spans 3x over the corners.
+     - breaks tes
+     - dly_es is R*C on rppd and MIM, tripping at a fixed fraction of VOUTC: 1.80-2.64 us.
+     - tes at every corner; blk_dly_es.
+   * - R10
+     - ss_cold, vS 0.5 V, mismatch: vO droops to 10 mV above CP_LD's trip before the next packet,
+       and an idle assist burst fires.
+     - degrades margin
+     - CP_O's hysteresis is 20 mV (trips 0.995 and 1.015 V).
+     - static prints vo_above_ld_mv and assist_entries; vo_low_mismatch.
+   * - R11
+     - CI: 30 static runs at up to 320 ms each overrun the time limit.
+     - degrades CI margin
+     - static starts next to a trip point so that 200 ms cover a whole output-loop period; every
+       bench prints cpu_s, and doc/benches.rst gives the measured CPU time. The fix did not hold:
+       at the 1 us steps that the whole circuit needs, a static run takes over an hour of CPU, and
+       the static rows stay pending.
+     - CI log; doc/benches.rst.
+   * - M1
+     - tt, vS 0.5 V, after a long power-down: CIN has charged to vS, so the first harvest packet is
+       three times the energy and lifts vO by 57 mV, above 1.05 V for 50 ms.
+     - breaks wake
+     - Harvest packets drain to VBAT until CP_MPP has been seen low with no packet in flight, after
+       power-down and after every assist burst.
+     - wake starts with CIN at vS and prints vo_peak_v; the project's row wake_charged_cin runs it
+       at vS 0.5 V at every corner.
+   * - M2
+     - An edge-triggered CP_MPP stops harvesting for good when one packet leaves vIN above VMPP; a
+       level trigger fires several packets per crossing while CP_MPP is still high.
+     - breaks the main function
+     - Level-sensitive trigger with a re-arm wait after every packet (dly_hold on a 20 nA branch of
+       ref_na) longer than CP_MPP's falling response.
+     - idle starts with CIN at vS and needs harvesting to resume at VMPP (mpp_packets); the
+       project's row mpp_resume.

@@ -1,0 +1,5 @@
+* two cells in the kit's port order, for the netlister tests
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nor2_1 Y A B VDD VSS
+.ends
