@@ -25,6 +25,34 @@ def net_name(bit, names):
     return names.get(bit, f"n{bit}")
 
 
+# estimated wire load of a net inside the placed logic: a few um of Metal1/Metal2 for the net, plus
+# a stub for each cell input it reaches
+WIRE_BASE_FF = 2.0
+WIRE_PER_SINK_FF = 1.0
+
+
+def wire_loads(module, names):
+    """{net name: estimated wire capacitance in fF} for every net that a cell output drives."""
+    driven = {}
+    sinks = {}
+    for cell_name, cell in module["cells"].items():
+        directions = cell.get("port_directions")
+        if not directions:
+            raise ValueError(f"cell {cell_name} has no port directions: its wire loads cannot be estimated")
+        for pin, bits in cell["connections"].items():
+            if pin not in directions:
+                raise ValueError(f"pin {pin} of {cell_name} has no direction")
+            for bit in bits:
+                if bit in ("0", "1", "x", "z"):
+                    continue
+                if directions[pin] == "output":
+                    driven[bit] = True
+                else:
+                    sinks[bit] = sinks.get(bit, 0) + 1
+    return {net_name(bit, names): WIRE_BASE_FF + WIRE_PER_SINK_FF * sinks.get(bit, 0)
+            for bit in driven}
+
+
 def convert(netlist, kit_ports, top, supply, ground, title, buffer="sg13g2_buf_1"):
     if top not in netlist.get("modules", {}):
         raise ValueError(f"module {top} is not in the netlist")
@@ -83,6 +111,10 @@ def convert(netlist, kit_ports, top, supply, ground, title, buffer="sg13g2_buf_1
         except KeyError as error:
             raise ValueError(f"{buffer} has a pin {error} other than A, X, VDD and VSS") from error
         lines.append(f"Xalias{number} {' '.join(nets)} {buffer}")
+
+    # estimated wire loads, as the kit's corner-following capacitor
+    for number, (net, farads) in enumerate(sorted(wire_loads(module, names).items())):
+        lines.append(f"XCw{number} {net} {ground} cparasitic c={farads:g}f")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -108,7 +140,8 @@ def main(argv=None):
         return 1
     with open(args.output, "w") as handle:
         handle.write(text)
-    print(f"json2spice: {args.output}: {text.count(chr(10)) - 3} cells")
+    cells = sum(1 for line in text.splitlines() if line.startswith("X") and not line.startswith("XCw"))
+    print(f"json2spice: {args.output}: {cells} cells")
     return 0
 
 

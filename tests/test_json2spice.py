@@ -39,6 +39,22 @@ class Json2SpiceTest(unittest.TestCase):
         self.assertEqual(lines[1], ".subckt ctl a b y y2 voutc gnd")
         self.assertIn("Xalias0 y2 y voutc gnd sg13g2_buf_1", lines)
 
+    def test_wire_loads_follow_fanout(self):
+        print("checking the estimated wire loads")
+        self.netlist["modules"]["ctl"]["cells"]["u_inv2"] = {
+            "type": "sg13g2_inv_1", "port_directions": {"A": "input", "Y": "output"},
+            "connections": {"A": [5], "Y": [6]}}
+        lines = json2spice.convert(self.netlist, self.kit, "ctl", "voutc", "gnd", "title").splitlines()
+        loads = {line.split()[1]: line.split()[-1] for line in lines if line.startswith("XCw")}
+        # nor_out reaches two inputs, y none inside; the input ports carry no load here
+        self.assertEqual(loads, {"nor_out": "c=4f", "y": "c=2f", "n6": "c=2f"})
+        self.assertLess(lines.index("X0 y nor_out voutc gnd sg13g2_inv_1"), lines.index("XCw0 n6 gnd cparasitic c=2f"))
+
+    def test_cell_without_directions_fails(self):
+        del self.netlist["modules"]["ctl"]["cells"]["u_inv"]["port_directions"]
+        with self.assertRaises(ValueError):
+            json2spice.convert(self.netlist, self.kit, "ctl", "voutc", "gnd", "title")
+
     def test_merged_input_port_fails(self):
         self.netlist["modules"]["ctl"]["ports"]["a2"] = {"direction": "input", "bits": [2]}
         kit = dict(self.kit, sg13g2_buf_1=["X", "A", "VDD", "VSS"])
