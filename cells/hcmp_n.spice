@@ -50,11 +50,4 @@ XMp1 nx pd voutc voutc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMp2 out o1 nx voutc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMn1 out o1 gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMn2 out pd gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* wire loads
-XCw1 d1 gnd cparasitic c=5f
-XCw2 d2 gnd cparasitic c=5f
-XCw3 o1 gnd cparasitic c=4f
-XCw4 o2 gnd cparasitic c=4f
-XCw5 tail gnd cparasitic c=5f
-XCw6 s gnd cparasitic c=3f
 .ends

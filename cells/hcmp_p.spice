@@ -46,10 +46,4 @@ XMn1 out o2b gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd
 XMn2 out pd gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi1 pdb pd gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi2 pdb pd voutc voutc sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* wire loads
-XCw1 d1 gnd cparasitic c=5f
-XCw2 d2 gnd cparasitic c=5f
-XCw3 o1 gnd cparasitic c=4f
-XCw4 o2 gnd cparasitic c=4f
-XCw5 tail gnd cparasitic c=4f
 .ends

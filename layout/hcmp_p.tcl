@@ -1,0 +1,362 @@
+# hcmp_p layout
+
+set cell hcmp_p
+set out build/layout
+load ${cell}_build -force
+box values 0 0 0 0
+
+# geometry helpers, in um on the 5 nm grid
+# Each layer runs one way: Metal2 in vertical stubs from the terminals, Metal3 in horizontal
+# tracks between the rows, Metal4 in vertical risers, so wires of different nets cross freely.
+proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 with its Metal1 endcap along dir (v or h); the Metal2 stub carries the other
+proc via1 {x y dir} {
+    square via1 $x $y 0.1
+    if {$dir eq "v"} {
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    } else {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    }
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.1
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.1
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
+# vertical Metal2 or Metal4 line of 0.2 um, long enough for the minimum area
+proc vline {layer x ya yb} {
+    set lo [expr {min($ya, $yb) - 0.145}]
+    set hi [expr {max($ya, $yb) + 0.145}]
+    if {$hi - $lo < 0.8} { set hi [expr {$lo + 0.8}] }
+    rect $layer [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+}
+
+# one generated device a size, placed by its gate centre
+array set made {}
+proc device {name type w l x y gside} {
+    global made devs cell
+    set key $type/$w/$l/$gside
+    if {![info exists made($key)]} {
+        set top [expr {$gside eq "n"}]
+        set gcell [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 m 1 guard 0 \
+            doports 0 viasrc 0 viadrn 0 viagate 0 topc $top botc [expr {1 - $top}]]
+        load $gcell
+        box values -50 -50 50 50
+        select clear
+        select area hv[string index $type 0]fet
+        set gate [select bbox]
+        select clear
+        select area pc
+        set pc [select bbox]
+        select clear
+        set gx [expr {([lindex $gate 0] + [lindex $gate 2]) / 2.0}]
+        set gy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
+        set py [expr {([lindex $pc 1] + [lindex $pc 3]) / 2.0 - $gy}]
+        set made($key) [list $gcell $gx $gy $py]
+        load ${cell}_build
+    }
+    lassign $made($key) gcell gx gy py
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $gcell child $gx $gy
+    set sd [expr {$l / 2.0 + 0.19}]
+    set devs($name) [dict create x $x y $y w $w l $l xl [expr {$x - $sd}] xr [expr {$x + $sd}] \
+        yg [expr {$y + $py}] gside $gside]
+}
+
+# Metal2 stub from a terminal (L, R or G) to its net's track, a via2 on the track; a stub
+# that lands next to one of its own net shares that via through a Metal2 jog
+set stubs {}
+proc stub {name term net channel} {
+    global devs tracks stubs used
+    set d $devs($name)
+    set yt [dict get $tracks $channel $net]
+    set toward [expr {[dict get $d gside] eq "n" ? 1 : -1}]
+    if {$term eq "G"} {
+        set x [dict get $d x]
+        set y [dict get $d yg]
+        set half [expr {max(0.145, [dict get $d l] / 2.0 - 0.02)}]
+        via1 $x $y h
+        rect m1 [expr {$x - $half}] [expr {$y - 0.105}] [expr {$x + $half}] [expr {$y + 0.105}]
+        rect m1 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + 0.205 * $toward}]
+    } else {
+        set side [expr {$term eq "L" ? -1 : 1}]
+        set x [expr {[dict get $d x[string tolower $term]] + 0.03 * $side}]
+        set y [expr {[dict get $d y] - 0.04 * $toward}]
+        via1 $x $y v
+        rect m1 [expr {$x - 0.105}] [expr {$y + 0.145 * $toward}] [expr {$x + 0.105}] \
+            [expr {$y - 0.405 * $toward}]
+    }
+    vline m2 $x $y $yt
+    set near {}
+    if {[info exists used($channel/$net)]} {
+        foreach xo $used($channel/$net) {
+            if {abs($xo - $x) < 0.45} { set near $xo }
+        }
+    }
+    if {$near eq ""} {
+        via2 $x $yt
+        lappend used($channel/$net) $x
+    } else {
+        rect m2 [expr {min($x, $near) - 0.1}] [expr {$yt - 0.145}] [expr {max($x, $near) + 0.1}] \
+            [expr {$yt + 0.145}]
+    }
+    lappend stubs [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $net $name]
+}
+
+# Metal1 from a source or drain strip to the rail at yr
+proc tie {name term yr} {
+    global devs
+    set d $devs($name)
+    set x [dict get $d x[string tolower $term]]
+    rect m1 [expr {$x - 0.13}] [expr {min([dict get $d y], $yr)}] [expr {$x + 0.13}] \
+        [expr {max([dict get $d y], $yr)}]
+}
+
+# a dummy: gate contact on the rail side, one Metal1 block over gate and both diffusions
+proc dummy_tie {name yr} {
+    global devs
+    set d $devs($name)
+    rect m1 [expr {[dict get $d xl] - 0.13}] [expr {min([dict get $d y], $yr)}] \
+        [expr {[dict get $d xr] + 0.13}] [expr {max([dict get $d y], $yr)}]
+}
+
+# Metal4 riser joining one net's tracks in two channels
+proc riser {net x ch1 ch2} {
+    global tracks used
+    set y1 [dict get $tracks $ch1 $net]
+    set y2 [dict get $tracks $ch2 $net]
+    via3 $x $y1
+    via3 $x $y2
+    vline m4 $x $y1 $y2
+    lappend used($ch1/$net) $x
+    lappend used($ch2/$net) $x
+}
+
+# guard ring on a centre-line box, its diffusion widened to keep the thick-oxide marker wide
+proc ring {kind x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    if {$kind eq "n"} {
+        sg13g2::hvnwell_draw
+        rect nwell [expr {$x1 - 0.85}] [expr {$y1 - 0.85}] [expr {$x2 + 0.85}] [expr {$y2 + 0.85}]
+        set diff hvnsd
+    } else {
+        sg13g2::hvsubconn_guard_draw
+        set diff hvpsd
+    }
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect $diff [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+    }
+}
+
+# tap strap across a ring, joined to its sides
+proc strap {kind x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
+    set cont [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
+    rect $diff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $cont [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
+    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# rows: type, gate side, rail side, supply, first x; devices: name w l, nets left gate right
+set activ_gap 0.6
+set rows {
+    P1 {pmos n s voutc 0 {
+        XD1  2 7.5 voutc voutc voutc
+        XM1a 2 7.5 d1 vinp tail
+        XM2a 2 7.5 tail vinn d2
+        XM2b 2 7.5 d2 vinn tail
+        XM1b 2 7.5 tail vinp d1
+        XD2  2 7.5 voutc voutc voutc}}
+    P2 {pmos s n voutc 0 {
+        XMt   0.7 4   tail ib voutc
+        XMb   1   4   voutc ib ib
+        XMlim 0.5 4   ls ib voutc
+        XMbpd 0.5 0.4 ib pdb voutc
+        XMla  0.5 0.4 o1 o2 ls
+        XMlb  0.5 0.4 ls o1 o2
+        XMo2  0.5 0.4 voutc o2 o2b
+        XMi2  0.5 0.4 pdb pd voutc
+        XMp1  0.5 0.4 voutc pd nx
+        XMp2  0.5 0.4 nx o2b out}}
+    N {nmos n s gnd 0 {
+        XD3   2    2    gnd gnd gnd
+        XM4   2    2    d2 d2 gnd
+        XM3   1.4  1.4  gnd d1 d1
+        XM7   1.4  1.4  d2 d1 gnd
+        XM6   2.25 2    gnd d2 d1
+        XD4   2    2    gnd gnd gnd
+        XM8   2    0.45 o2 d1 gnd
+        XM9   4    0.45 gnd d2 o1
+        XMopd 0.3  0.45 o2 pd gnd
+        XMo1  0.3  0.45 gnd o2 o2b
+        XMi1  0.3  0.45 pdb pd gnd
+        XMn2  0.3  0.45 out pd gnd
+        XMn1  0.3  0.45 gnd o2b out}}
+}
+
+# tracks of each channel, top to bottom; C0 lies above P1, C1 between P1 and P2, C2 between P2
+# and N
+set channel_nets {
+    C0 {vinp vinn}
+    C1 {d1 d2 tail ls nx}
+    C2 {ib pdb pd o2b out o2 o1 d2 d1}
+}
+
+# widest device of a row
+proc widest {row} {
+    global rows
+    set w 0
+    foreach {name dw l nl ng nr} [lindex [dict get $rows $row] 5] { set w [expr {max($w, $dw)}] }
+    return $w
+}
+
+# lay a channel's tracks down from y, return the last
+set pitch 0.6
+set tracks [dict create]
+proc lay_tracks {channel y} {
+    global tracks channel_nets pitch
+    foreach net [dict get $channel_nets $channel] {
+        dict set tracks $channel $net $y
+        set last $y
+        set y [expr {$y - $pitch}]
+    }
+    return $last
+}
+
+# plan the rows, rails and channels from the top
+set y1 0.0
+set well_top [expr {$y1 + [widest P1] / 2.0 + 0.95}]
+set pstrap [expr {$y1 - [widest P1] / 2.0 - 0.9}]
+lay_tracks C0 [expr {$well_top + 1.6}]
+set last [lay_tracks C1 [expr {$y1 - [widest P1] / 2.0 - 0.4}]]
+set y2 [expr {$last - [widest P2] / 2.0 - 0.3}]
+set well_bottom [expr {$y2 - [widest P2] / 2.0 - 0.95}]
+set last [lay_tracks C2 [expr {$y2 - [widest P2] / 2.0 - 0.7}]]
+set yn [expr {$last - [widest N] / 2.0 - 0.8}]
+set psub_top [expr {$well_bottom - 1.8}]
+set psub_bottom [expr {$yn - [widest N] / 2.0 - 0.8}]
+set rowy [dict create P1 $y1 P2 $y2 N $yn]
+set rail [dict create P1 $pstrap P2 $pstrap N $psub_bottom]
+set chan [dict create P1 {n C0 s C1} P2 {n C1 s C2} N {n C2 s C3}]
+
+# place each row from its first x
+puts "hcmp_p: placing devices"
+foreach {row spec} $rows {
+    lassign $spec type gside railside supply x list
+    set first $x
+    foreach {name w l nl ng nr} $list {
+        set half [expr {$l / 2.0 + 0.34}]
+        set x [expr {$x + $half}]
+        set isdummy [string match XD* $name]
+        device $name $type $w $l $x [dict get $rowy $row] [expr {$isdummy ? $railside : $gside}]
+        set devs($name) [dict merge $devs($name) [dict create row $row supply $supply nl $nl ng $ng \
+            nr $nr dummy $isdummy]]
+        set x [expr {$x + $half + $activ_gap}]
+    }
+    set extent($row) [list $first [expr {$x - $activ_gap}]]
+}
+
+# wire every terminal: the supply on Metal1 to its rail, the rest by stubs; a source or drain
+# takes the channel away from its gate contact where its net has a track there
+puts "hcmp_p: wiring terminals"
+foreach name [lsort [array names devs]] {
+    set d $devs($name)
+    set row [dict get $d row]
+    set supply [dict get $d supply]
+    set yr [dict get $rail $row]
+    if {[dict get $d dummy]} {
+        dummy_tie $name $yr
+        continue
+    }
+    set gside [dict get $d gside]
+    set gch [dict get $chan $row $gside]
+    set och [dict get $chan $row [expr {$gside eq "n" ? "s" : "n"}]]
+    stub $name G [dict get $d ng] $gch
+    foreach term {L R} {
+        set net [dict get $d n[string tolower $term]]
+        if {$net eq $supply} {
+            tie $name $term $yr
+        } elseif {[dict exists $tracks $och $net]} {
+            stub $name $term $net $och
+        } else {
+            stub $name $term $net $gch
+        }
+    }
+}
+
+# join d1 and d2 of the input pair to the NMOS side
+riser d1 [expr {[dict get $devs(XM1a) xl] + 1.0}] C1 C2
+riser d2 [expr {[dict get $devs(XM2b) xl] + 1.0}] C1 C2
+
+# stop where Metal2 stubs of two nets come closer than the rule
+foreach a $stubs {
+    foreach b $stubs {
+        lassign $a xa loa hia neta
+        lassign $b xb lob hib netb
+        if {$neta ne $netb && abs($xa - $xb) < 0.41 && $loa < $hib + 0.5 && $lob < $hia + 0.5} {
+            error "Metal2 stubs of $neta ([lindex $a 4]) and $netb ([lindex $b 4]) collide at x $xa"
+        }
+    }
+}
+
+# draw the well, its ties and the guard rings
+puts "hcmp_p: wells and rings"
+set x1 [expr {min([lindex $extent(P1) 0], [lindex $extent(P2) 0], [lindex $extent(N) 0]) - 1.0}]
+set x2 [expr {max([lindex $extent(P1) 1], [lindex $extent(P2) 1], [lindex $extent(N) 1]) + 1.0}]
+ring n $x1 $well_bottom $x2 $well_top
+strap n $x1 $x2 $pstrap
+ring p $x1 $psub_bottom $x2 $psub_top
+set ports(voutc) [list $x1 $well_top $x1 $well_top m1]
+set ports(gnd) [list $x1 $psub_bottom $x1 $psub_bottom m1]
+
+# draw the Metal3 tracks over their vias
+foreach key [array names used] {
+    lassign [split $key /] channel net
+    set yt [dict get $tracks $channel $net]
+    set xs [lsort -real $used($key)]
+    set xa [expr {[lindex $xs 0] - 0.145}]
+    set xb [expr {max([lindex $xs end] + 0.145, $xa + 0.6)}]
+    rect m3 $xa [expr {$yt - 0.15}] $xb [expr {$yt + 0.15}]
+    if {![info exists ports($net)]} {
+        set ports($net) [list $xa [expr {$yt - 0.15}] [expr {$xa + 0.04}] [expr {$yt + 0.15}] m3]
+    }
+}
+
+# flatten, then label the ports in the order of the subcircuit
+puts "hcmp_p: flattening and labelling"
+flatten $cell
+load $cell
+set index 0
+foreach port {vinp vinn out ib voutc gnd pd} {
+    incr index
+    lassign $ports($port) x1 y1 x2 y2 layer
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $port c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts [format "hcmp_p: %.2f x %.2f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+gds write $out/$cell.gds
+puts "hcmp_p: wrote $out/$cell.gds"
+quit -noprompt
