@@ -31,12 +31,12 @@ proc via1 {x y dir} {
 
 proc via2 {x y} {
     square via2 $x $y 0.1
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
 proc via3 {x y} {
     square via3 $x $y 0.1
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
     rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }
 
@@ -211,9 +211,10 @@ set rows {
 }
 
 # tracks of each channel, top to bottom; C1 lies between the PMOS rows and N1, C2 between N1
-# and N2
+# and N2. Empty slots and the static pd keep d1, d2, o1 and o2 apart, because they swing against
+# each other and their coupling would count twice.
 set channel_nets {
-    C1 {nx pd out o1 o2 d1 d2 vinp vinn}
+    C1 {d1 - d2 - o2 pd o1 out nx vinp vinn}
     C2 {tail ls ib s pd}
 }
 
@@ -225,13 +226,13 @@ proc widest {row} {
     return $w
 }
 
-# lay a channel's tracks down from y, return the last
+# lay a channel's tracks down from y, return the last; a dash leaves a slot empty
 set pitch 0.6
 set tracks [dict create]
 proc lay_tracks {channel y} {
     global tracks channel_nets pitch
     foreach net [dict get $channel_nets $channel] {
-        dict set tracks $channel $net $y
+        if {$net ne "-"} { dict set tracks $channel $net $y }
         set last $y
         set y [expr {$y - $pitch}]
     }
@@ -348,10 +349,10 @@ foreach key [array names used] {
     set yt [dict get $tracks $channel $net]
     set xs [lsort -real $used($key)]
     set xa [expr {[lindex $xs 0] - 0.145}]
-    set xb [expr {max([lindex $xs end] + 0.145, $xa + 0.6)}]
-    rect m3 $xa [expr {$yt - 0.15}] $xb [expr {$yt + 0.15}]
+    set xb [expr {max([lindex $xs end] + 0.145, $xa + 0.75)}]
+    rect m3 $xa [expr {$yt - 0.1}] $xb [expr {$yt + 0.1}]
     if {![info exists ports($net)]} {
-        set ports($net) [list $xa [expr {$yt - 0.15}] [expr {$xa + 0.04}] [expr {$yt + 0.15}] m3]
+        set ports($net) [list $xa [expr {$yt - 0.1}] [expr {$xa + 0.04}] [expr {$yt + 0.1}] m3]
     }
 }
 
@@ -359,7 +360,7 @@ foreach key [array names used] {
 set ys [dict get $tracks C2 s]
 set xs [expr {[dict get $devs(XMss) xr] + 0.8}]
 via3 $xs $ys
-rect m3 [expr {$xs - 0.5}] [expr {$ys - 0.15}] [expr {$xs + 0.145}] [expr {$ys + 0.15}]
+rect m3 [expr {$xs - 0.5}] [expr {$ys - 0.1}] [expr {$xs + 0.145}] [expr {$ys + 0.1}]
 square via4 $xs $ys 0.1
 rect m4 [expr {$xs - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$ys + 0.25}]
 

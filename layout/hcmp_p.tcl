@@ -31,12 +31,12 @@ proc via1 {x y dir} {
 
 proc via2 {x y} {
     square via2 $x $y 0.1
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
 proc via3 {x y} {
     square via3 $x $y 0.1
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
     rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }
 
@@ -48,13 +48,14 @@ proc vline {layer x ya yb} {
     rect $layer [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
 }
 
-# one generated device a size, placed by its gate centre
+# one generated device a size, placed by its gate centre; gate side e turns it a quarter
+# clockwise, which puts the left diffusion on top, the right one below and the gate contact east
 array set made {}
 proc device {name type w l x y gside} {
     global made devs cell
     set key $type/$w/$l/$gside
     if {![info exists made($key)]} {
-        set top [expr {$gside eq "n"}]
+        set top [expr {$gside ne "s"}]
         set gcell [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 m 1 guard 0 \
             doports 0 viasrc 0 viadrn 0 viagate 0 topc $top botc [expr {1 - $top}]]
         load $gcell
@@ -74,10 +75,23 @@ proc device {name type w l x y gside} {
     }
     lassign $made($key) gcell gx gy py
     box values [snap $x] [snap $y] [snap $x] [snap $y]
-    getcell $gcell child $gx $gy
     set sd [expr {$l / 2.0 + 0.19}]
-    set devs($name) [dict create x $x y $y w $w l $l xl [expr {$x - $sd}] xr [expr {$x + $sd}] \
-        yg [expr {$y + $py}] gside $gside]
+    if {$gside eq "e"} {
+        getcell $gcell 90 child $gx $gy
+        set devs($name) [dict create x $x y $y w $w l $l rot 1 xl $x xr $x \
+            yl [expr {$y + $sd}] yr [expr {$y - $sd}] xg [expr {$x + $py}] gside $gside]
+    } else {
+        getcell $gcell child $gx $gy
+        set devs($name) [dict create x $x y $y w $w l $l rot 0 xl [expr {$x - $sd}] \
+            xr [expr {$x + $sd}] yl $y yr $y xg $x yg [expr {$y + $py}] gside $gside]
+    }
+}
+
+# room a device takes left and right of its gate centre
+proc reach {w l gside} {
+    if {$gside eq "e"} { return [list [expr {$w / 2.0 + 0.25}] [expr {$w / 2.0 + 0.47}]] }
+    set half [expr {$l / 2.0 + 0.34}]
+    return [list $half $half]
 }
 
 # Metal2 stub from a terminal (L, R or G) to its net's track, a via2 on the track; a stub
@@ -88,7 +102,17 @@ proc stub {name term net channel} {
     set d $devs($name)
     set yt [dict get $tracks $channel $net]
     set toward [expr {[dict get $d gside] eq "n" ? 1 : -1}]
-    if {$term eq "G"} {
+    if {[dict get $d rot]} {
+        if {$term eq "G"} {
+            set x [dict get $d xg]
+            set y [expr {[dict get $d y] + [dict get $d l] / 2.0 - 0.3}]
+            via1 $x $y v
+        } else {
+            set x [expr {[dict get $d x] + ($term eq "L" ? 0.45 : -0.45)}]
+            set y [dict get $d y[string tolower $term]]
+            via1 $x $y h
+        }
+    } elseif {$term eq "G"} {
         set x [dict get $d x]
         set y [dict get $d yg]
         set half [expr {max(0.145, [dict get $d l] / 2.0 - 0.02)}]
@@ -129,12 +153,20 @@ proc tie {name term yr} {
         [expr {max([dict get $d y], $yr)}]
 }
 
-# a dummy: gate contact on the rail side, one Metal1 block over gate and both diffusions
+# a dummy: gate contact on the rail side (or east), one Metal1 block over gate and diffusions
 proc dummy_tie {name yr} {
     global devs
     set d $devs($name)
-    rect m1 [expr {[dict get $d xl] - 0.13}] [expr {min([dict get $d y], $yr)}] \
-        [expr {[dict get $d xr] + 0.13}] [expr {max([dict get $d y], $yr)}]
+    if {[dict get $d rot]} {
+        set x1 [expr {[dict get $d x] - [dict get $d w] / 2.0 + 0.07}]
+        set x2 [expr {[dict get $d xg] + 0.08}]
+        set y2 [expr {[dict get $d yl] + 0.13}]
+    } else {
+        set x1 [expr {[dict get $d xl] - 0.13}]
+        set x2 [expr {[dict get $d xr] + 0.13}]
+        set y2 [dict get $d y]
+    }
+    rect m1 $x1 [expr {min($y2, $yr)}] $x2 [expr {max($y2, $yr)}]
 }
 
 # Metal4 riser joining one net's tracks in two channels
@@ -174,23 +206,27 @@ proc strap {kind x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-# rows: type, gate side, rail side, supply, first x; devices: name w l, nets left gate right
-set activ_gap 0.6
+# rows: type, gate side, rail side, supply, first x; devices: name w l, nets left gate right.
+# The input pair stands turned (gate side e), so that d1 and d2 span a short row; its four
+# devices share one orientation, drains below. The small PMOS (P2S) and NMOS (NL) stand in
+# columns, one pair a column on one pitch, with the nets of each pair placed so that stubs
+# which meet in C2 carry the same net or stop short of each other.
 set rows {
-    P1 {pmos n s voutc 0 {
+    P1 {pmos e s voutc 0 {
         XD1  2 7.5 voutc voutc voutc
-        XM1a 2 7.5 d1 vinp tail
+        XM1a 2 7.5 tail vinp d1
         XM2a 2 7.5 tail vinn d2
-        XM2b 2 7.5 d2 vinn tail
+        XM2b 2 7.5 tail vinn d2
         XM1b 2 7.5 tail vinp d1
         XD2  2 7.5 voutc voutc voutc}}
     P2 {pmos s n voutc 0 {
         XMt   0.7 4   tail ib voutc
         XMb   1   4   voutc ib ib
-        XMlim 0.5 4   ls ib voutc
-        XMbpd 0.5 0.4 ib pdb voutc
+        XMlim 0.5 4   ls ib voutc}}
+    P2S {pmos s n voutc 18.525 {
         XMla  0.5 0.4 o1 o2 ls
         XMlb  0.5 0.4 ls o1 o2
+        XMbpd 0.5 0.4 ib pdb voutc
         XMo2  0.5 0.4 voutc o2 o2b
         XMi2  0.5 0.4 pdb pd voutc
         XMp1  0.5 0.4 voutc pd nx
@@ -201,39 +237,48 @@ set rows {
         XM3   1.4  1.4  gnd d1 d1
         XM7   1.4  1.4  d2 d1 gnd
         XM6   2.25 2    gnd d2 d1
-        XD4   2    2    gnd gnd gnd
+        XD4   2    2    gnd gnd gnd}}
+    NL {nmos n s gnd 18.5 {
         XM8   2    0.45 o2 d1 gnd
-        XM9   4    0.45 gnd d2 o1
+        XM9   4    0.45 o1 d2 gnd
         XMopd 0.3  0.45 o2 pd gnd
         XMo1  0.3  0.45 gnd o2 o2b
         XMi1  0.3  0.45 pdb pd gnd
-        XMn2  0.3  0.45 out pd gnd
+        XMn2  0.3  0.45 gnd pd out
         XMn1  0.3  0.45 gnd o2b out}}
 }
 
+# diffusion gap between devices; the small PMOS keep the NMOS pitch
+set gaps [dict create P2S 0.65]
+
 # tracks of each channel, top to bottom; C0 lies above P1, C1 between P1 and P2, C2 between P2
-# and N
+# and N. In C2, o1 lies above o2 and pdb above pd for the columns; empty slots and the static pd
+# and pdb keep d1, d2, o1 and o2 apart, because they swing against each other and their
+# coupling would count twice.
 set channel_nets {
     C0 {vinp vinn}
-    C1 {d1 d2 tail ls nx}
-    C2 {ib pdb pd o2b out o2 o1 d2 d1}
+    C1 {d1 - d2 tail ls nx}
+    C2 {ib o1 pdb o2 pd out o2b - d2 - d1}
 }
 
-# widest device of a row
-proc widest {row} {
+# half height of a row's tallest device
+proc half {row} {
     global rows
-    set w 0
-    foreach {name dw l nl ng nr} [lindex [dict get $rows $row] 5] { set w [expr {max($w, $dw)}] }
-    return $w
+    lassign [dict get $rows $row] type gside
+    set h 0
+    foreach {name w l nl ng nr} [lindex [dict get $rows $row] 5] {
+        set h [expr {max($h, $gside eq "e" ? $l / 2.0 + 0.34 : $w / 2.0)}]
+    }
+    return $h
 }
 
-# lay a channel's tracks down from y, return the last
+# lay a channel's tracks down from y, return the last; a dash leaves a slot empty
 set pitch 0.6
 set tracks [dict create]
 proc lay_tracks {channel y} {
     global tracks channel_nets pitch
     foreach net [dict get $channel_nets $channel] {
-        dict set tracks $channel $net $y
+        if {$net ne "-"} { dict set tracks $channel $net $y }
         set last $y
         set y [expr {$y - $pitch}]
     }
@@ -242,35 +287,40 @@ proc lay_tracks {channel y} {
 
 # plan the rows, rails and channels from the top
 set y1 0.0
-set well_top [expr {$y1 + [widest P1] / 2.0 + 0.95}]
-set pstrap [expr {$y1 - [widest P1] / 2.0 - 0.9}]
+set well_top [expr {$y1 + [half P1] + 0.95}]
+set pstrap [expr {$y1 - [half P1] - 0.9}]
 lay_tracks C0 [expr {$well_top + 1.6}]
-set last [lay_tracks C1 [expr {$y1 - [widest P1] / 2.0 - 0.4}]]
-set y2 [expr {$last - [widest P2] / 2.0 - 0.3}]
-set well_bottom [expr {$y2 - [widest P2] / 2.0 - 0.95}]
-set last [lay_tracks C2 [expr {$y2 - [widest P2] / 2.0 - 0.7}]]
-set yn [expr {$last - [widest N] / 2.0 - 0.8}]
+set last [lay_tracks C1 [expr {$y1 - [half P1] - 0.4}]]
+set hp [expr {max([half P2], [half P2S])}]
+set y2 [expr {$last - $hp - 0.3}]
+set well_bottom [expr {$y2 - $hp - 0.95}]
+set last [lay_tracks C2 [expr {$y2 - $hp - 0.7}]]
+set hn [expr {max([half N], [half NL])}]
+set yn [expr {$last - $hn - 0.8}]
 set psub_top [expr {$well_bottom - 1.8}]
-set psub_bottom [expr {$yn - [widest N] / 2.0 - 0.8}]
-set rowy [dict create P1 $y1 P2 $y2 N $yn]
-set rail [dict create P1 $pstrap P2 $pstrap N $psub_bottom]
-set chan [dict create P1 {n C0 s C1} P2 {n C1 s C2} N {n C2 s C3}]
+set psub_bottom [expr {$yn - $hn - 0.8}]
+set rowy [dict create P1 $y1 P2 $y2 P2S $y2 N $yn NL $yn]
+set rail [dict create P1 $pstrap P2 $pstrap P2S $pstrap N $psub_bottom NL $psub_bottom]
+set chan [dict create P1 {n C0 s C1} P2 {n C1 s C2} P2S {n C1 s C2} N {n C2 s C3} \
+    NL {n C2 s C3}]
 
 # place each row from its first x
 puts "hcmp_p: placing devices"
 foreach {row spec} $rows {
     lassign $spec type gside railside supply x list
     set first $x
+    set gap [expr {[dict exists $gaps $row] ? [dict get $gaps $row] : 0.6}]
     foreach {name w l nl ng nr} $list {
-        set half [expr {$l / 2.0 + 0.34}]
-        set x [expr {$x + $half}]
         set isdummy [string match XD* $name]
-        device $name $type $w $l $x [dict get $rowy $row] [expr {$isdummy ? $railside : $gside}]
+        set side [expr {$isdummy && $gside ne "e" ? $railside : $gside}]
+        lassign [reach $w $l $side] left right
+        set x [expr {$x + $left}]
+        device $name $type $w $l $x [dict get $rowy $row] $side
         set devs($name) [dict merge $devs($name) [dict create row $row supply $supply nl $nl ng $ng \
             nr $nr dummy $isdummy]]
-        set x [expr {$x + $half + $activ_gap}]
+        set x [expr {$x + $right + $gap}]
     }
-    set extent($row) [list $first [expr {$x - $activ_gap}]]
+    set extent($row) [list $first [expr {$x - $gap}]]
 }
 
 # wire every terminal: the supply on Metal1 to its rail, the rest by stubs; a source or drain
@@ -286,8 +336,8 @@ foreach name [lsort [array names devs]] {
         continue
     }
     set gside [dict get $d gside]
-    set gch [dict get $chan $row $gside]
-    set och [dict get $chan $row [expr {$gside eq "n" ? "s" : "n"}]]
+    set gch [dict get $chan $row [expr {$gside eq "s" ? "s" : "n"}]]
+    set och [dict get $chan $row [expr {$gside eq "s" ? "n" : "s"}]]
     stub $name G [dict get $d ng] $gch
     foreach term {L R} {
         set net [dict get $d n[string tolower $term]]
@@ -302,8 +352,8 @@ foreach name [lsort [array names devs]] {
 }
 
 # join d1 and d2 of the input pair to the NMOS side
-riser d1 [expr {[dict get $devs(XM1a) xl] + 1.0}] C1 C2
-riser d2 [expr {[dict get $devs(XM2b) xl] + 1.0}] C1 C2
+riser d1 [expr {([dict get $devs(XM1a) x] + [dict get $devs(XM2a) x]) / 2.0}] C1 C2
+riser d2 [expr {([dict get $devs(XM2a) x] + [dict get $devs(XM2b) x]) / 2.0}] C1 C2
 
 # stop where Metal2 stubs of two nets come closer than the rule
 foreach a $stubs {
@@ -319,7 +369,7 @@ foreach a $stubs {
 # draw the well, its ties and the guard rings
 puts "hcmp_p: wells and rings"
 set x1 [expr {min([lindex $extent(P1) 0], [lindex $extent(P2) 0], [lindex $extent(N) 0]) - 1.0}]
-set x2 [expr {max([lindex $extent(P1) 1], [lindex $extent(P2) 1], [lindex $extent(N) 1]) + 1.0}]
+set x2 [expr {max([lindex $extent(P1) 1], [lindex $extent(P2S) 1], [lindex $extent(NL) 1]) + 1.0}]
 ring n $x1 $well_bottom $x2 $well_top
 strap n $x1 $x2 $pstrap
 ring p $x1 $psub_bottom $x2 $psub_top
@@ -332,10 +382,10 @@ foreach key [array names used] {
     set yt [dict get $tracks $channel $net]
     set xs [lsort -real $used($key)]
     set xa [expr {[lindex $xs 0] - 0.145}]
-    set xb [expr {max([lindex $xs end] + 0.145, $xa + 0.6)}]
-    rect m3 $xa [expr {$yt - 0.15}] $xb [expr {$yt + 0.15}]
+    set xb [expr {max([lindex $xs end] + 0.145, $xa + 0.75)}]
+    rect m3 $xa [expr {$yt - 0.1}] $xb [expr {$yt + 0.1}]
     if {![info exists ports($net)]} {
-        set ports($net) [list $xa [expr {$yt - 0.15}] [expr {$xa + 0.04}] [expr {$yt + 0.15}] m3]
+        set ports($net) [list $xa [expr {$yt - 0.1}] [expr {$xa + 0.04}] [expr {$yt + 0.1}] m3]
     }
 }
 
