@@ -11,7 +11,7 @@ CONFIG ?= signoff/slcr.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := hcmp_p hcmp_n
 
-.PHONY: all layout sim signoff test check demo clean
+.PHONY: all layout layout-plots sim signoff test check demo clean
 
 all: build/rtl/ctl.spice layout
 
@@ -36,6 +36,13 @@ build/layout/%.gds: layout/%.tcl
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1; \
 	  grep "^$*:" build/layout/$*.log; \
 	  test -s $@ || { grep -i -B2 -A8 "error" build/layout/$*.log; exit 1; }
+
+# the layout pictures of the datasheet, from the GDS just built
+layout-plots: layout
+	@for cell in $(LAYOUT_CELLS); do \
+	  $${PYTHON_EXE:-python3} layout/render.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png \
+	    "$$cell, drawn by layout/$$cell.tcl (make layout)" 900 || exit 1; \
+	done
 
 # one bench at one corner, while designing
 sim: all

@@ -3,8 +3,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+gds, png, title = sys.argv[1], sys.argv[2], sys.argv[3]
+width = int(sys.argv[4]) if len(sys.argv) > 4 else 900
 
 # drawn layers, hatched; the capacitor's plates only outlined so that the core shows
 layers = [
@@ -33,8 +33,24 @@ for (layer, datatype), colour, name in layers:
     props.width = 2 if name in outlined else 1
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
-view.zoom_fit()
+
+# title above the cell, a 10 um scale bar below it
 box = view.cellview(index).cell.dbbox()
-height = int(width * box.height() / box.width()) + 1
+title_mark = lay.Annotation()
+title_mark.p1 = db.DPoint(box.left, box.top + 1.5)
+title_mark.p2 = db.DPoint(box.left, box.top + 1.5)
+title_mark.fmt = f"{title}, {box.width():.1f} x {box.height():.1f} um"
+title_mark.style = lay.Annotation.StyleLine
+view.insert_annotation(title_mark)
+scale = lay.Annotation()
+scale.p1 = db.DPoint(box.left, box.bottom - 1.0)
+scale.p2 = db.DPoint(box.left + 10.0, box.bottom - 1.0)
+scale.fmt = "10 um"
+scale.style = lay.Annotation.StyleRuler
+view.insert_annotation(scale)
+
+framed = box.enlarged(1.0, 3.0)
+view.zoom_box(framed)
+height = int(width * framed.height() / framed.width()) + 1
 view.save_image(png, width, height)
 print(f"render: {png} ({width} x {height})")
