@@ -9,9 +9,10 @@ the schematic gives 2.68 and 2.73 us.
 
 ## Cause
 The drawn nodes carried about twice the estimated wire loads. In hcmp_p the input pair lay in a
-52 um row, so d1 ran 34 um, and the NMOS logic stood 10 um away from the PMOS it pairs with:
-d1 and d2 reached 10 fF, o2 11 fF (estimates 5 and 4 fF). Halving the extracted capacitance of
-d1 and d2 alone took 5 us off the packet delay at tt, of o1 and o2 alone 2.2 us. In hcmp_n the d1
+52 um row, so d1 ran 34 um: d1 and d2 reached 10 fF, o2 8 fF (estimates 5 and 4 fF). On a later
+drawing, whose NMOS logic stood 10 um away from the PMOS it pairs with, halving the extracted
+capacitance of d1 and d2 alone took 5.0 us off the packet delay at tt, and of o1 and o2 alone
+2.2 us. In hcmp_n the d1
 and d2 tracks, and o1 and o2, lay side by side, 4.8 and 4.3 fF between them, which counts twice
 because the two nodes move apart.
 
