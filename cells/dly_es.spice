@@ -16,28 +16,38 @@ XMqn1 qn trip gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XMqn2 qn q gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMqn3 qn_s trip voutc voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMqn4 qn q qn_s voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* en = NOR(sb, q): runs from start rising until done, so nothing is biased after the trip
+* latch buffer
+* the run is ended from qd, two gate delays behind q, so the comparator and the
+* ramp are reset only once the latch has switched
+XMqbn qb q gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMqbp qb q voutc voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMqdn qd qb gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMqdp qd qb voutc voutc sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* en = NOR(sb, qd): runs from start rising until the latch has switched
 XMen1 en sb gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMen2 en q gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMen2 en qd gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMen3 en_s sb voutc voutc sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMen4 en q en_s voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMen4 en qd en_s voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * enb drives the resets and the charge switch
 XMenbn enb en gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMenbp enb en voutc voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * done output: one stdcell input; PMOS L 0.3u cuts its idle leakage
 XMdn done qn gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMdp done qn voutc voutc sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCw1 q gnd cparasitic c=2f
-XCw2 qn gnd cparasitic c=2f
-XCw3 en gnd cparasitic c=3f
-XCw4 enb gnd cparasitic c=4f
+* drawn latch nodes: the gates, junctions and wiring of a placed cell
+XCw1 q gnd cparasitic c=15f
+XCw2 qn gnd cparasitic c=15f
+XCw3 qb gnd cparasitic c=5f
+XCw4 qd gnd cparasitic c=5f
+XCw11 en gnd cparasitic c=5f
+XCw12 enb gnd cparasitic c=5f
 
 * R*C ramp toward voutc: vc = voutc*(1-exp(-t/RC))
 * charge switch: 25 kOhm at VSG 1 V, 2 % of R; L 0.5u for 2 pA off-leakage
 XMsw rtop enb voutc voutc sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* rppd 16 x 129.3 um, 1.07 MOhm: RC 2.28 us with 2 pF, trip at 0.61 voutc after 0.95 RC;
+* rppd 16 x 129 um, 1.07 MOhm: RC 2.28 us with 2 pF, trip at 0.61 voutc after 0.95 RC;
 * centred so that the corners' R*C (0.82x to 1.20x) stay inside 1.8-2.65 us
-XR1 rtop vc gnd rppd w=0.5u l=129.3u b=15
+XR1 rtop vc gnd rppd w=0.5u l=129u b=15
 * 2 pF MIM, 1.5 fF/um2
 XC1 vc gnd cap_cmim w=36.5u l=36.5u
 * ramp reset: 2 pF from 0.6 V, tau 30 ns
@@ -72,13 +82,13 @@ XM6b d2 en voutc voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XM7 trip o1 voutc voutc sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM8 trip nb gnd gnd sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM9 trip enb gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* bias branch: long-channel PMOS on enb into an NMOS diode, about 0.25 uA;
+* bias branch: long-channel PMOS on enb into an NMOS diode, about 0.5 uA;
 * the mirrors have short gates, so en does not kick the tail or trip nodes
-XMb1 nb enb voutc voutc sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb1 nb enb voutc voutc sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMb2 nb nb gnd gnd sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb3 nb enb gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCw10 nb gnd cparasitic c=2f
-XCw7 o1 gnd cparasitic c=2f
-XCw8 trip gnd cparasitic c=2f
+XCw7 o1 gnd cparasitic c=5f
+XCw8 trip gnd cparasitic c=15f
 XCw9 tail gnd cparasitic c=2f
 .ends dly_es
