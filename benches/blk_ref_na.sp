@@ -1,5 +1,6 @@
-* blk_ref_na: ref_na from vdd with its real loads: PD release, idle, a burst, 100 mV vmax dips at 1 MHz, one 150 mV dip, power-down; prints output currents, own and PD current, start-up, bias_ok and burst-step times, dip deviation, cpu_s
+* blk_ref_na: ref_na from vdd with its real loads, VOUTC at voutc_v: PD release, idle, a burst, 100 mV vmax dips at 1 MHz, one 150 mV dip, power-down; prints output currents, own and PD current, start-up, bias_ok and burst-step times, dip deviation, cpu_s
 .include ../cells/ref_na.spice
+.param voutc_v=1.0
 
 * vmax: vdd behind 1 Ohm, less the dips (100 mV at 1 MHz from 1170 to 1220 us, 150 mV for 1 us at 1260 us)
 Vbat vbat_src 0 {vdd}
@@ -9,15 +10,15 @@ Vdip3 d2 d3 pwl(0 0 1260u 0 1260.1u 0.15 1261u 0.15 1261.1u 0)
 Rbat d3 vmax_a 1
 Vmv vmax_a vmax 0
 
-* VOUTC 1.0 V behind 10 Ohm; the cell's pin through its own ammeter
-Vout vout_src 0 1.0
+* VOUTC behind 10 Ohm; the cell's pin through its own ammeter
+Vout vout_src 0 {voutc_v}
 Rout vout_src voutc 10
 Vmo voutc voutc_dut 0
 
 * pd high until 20 us and again from 1300 us; burst from 1020 to 1120 us; VOUTC levels through 1 kOhm, 5 ns edges
-Vpd pd_src 0 pwl(0 1.0 20u 1.0 20.005u 0 1300u 0 1300.005u 1.0)
+Vpd pd_src 0 pwl(0 {voutc_v} 20u {voutc_v} 20.005u 0 1300u 0 1300.005u {voutc_v})
 Rpd pd_src pd 1k
-Vbu bu_src 0 pwl(0 0 1020u 0 1020.005u 1.0 1120u 1.0 1120.005u 0)
+Vbu bu_src 0 pwl(0 0 1020u 0 1020.005u {voutc_v} 1120u {voutc_v} 1120.005u 0)
 Rbu bu_src burst 1k
 Vra rearm 0 0
 
@@ -37,7 +38,7 @@ Xok ok_n bias_ok voutc 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15
 .tran 0.1u 1400u 0 0.5u
-.save v(bias_ok) v(vmax) i(vmv) i(vmo) i(vmco) i(vmld) i(vmmp) i(vmho)
+.save v(bias_ok) v(voutc) v(vmax) i(vmv) i(vmo) i(vmco) i(vmld) i(vmmp) i(vmho)
 
 .control
 run
@@ -59,7 +60,8 @@ let e90 = ico - 0.9 * co
 let e10 = abs(ico / co - 1) - 0.1
 meas tran t90 when e90=0 rise=last from=20u to=1000u
 meas tran t10 when e10=0 fall=last from=20u to=1000u
-meas tran tok when v(bias_ok)=0.5 rise=1 from=20u
+let okhalf = v(voutc)[0] / 2
+meas tran tok when v(bias_ok)=$&okhalf rise=1 from=20u
 
 * burst
 meas tran ldb avg ild from=1100u to=1120u

@@ -77,16 +77,18 @@ XNRAR nrd rearmb_l gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.
 XNRAP nrd pd_l gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * start-up
-* sn is precharged in power-down; at release NKa and NKb pull pbias and vgr down with tens of nA,
-* limited by their VOUTC-level gate, until NSN sees current in nb and discharges sn
+* sn is precharged in power-down; at release NKa and NKb pull pbias and vgr down, limited by NSLa
+* and NSLb, until NSN sees current in nb and discharges sn
+* the limiters' gates are on enh at vmax: on a VOUTC-level gate the kick fell with VOUTC, and at
+* 0.8 V, ss 0 C it took 20-72 us to start the core and 590 us to raise bias_ok
 * PSL leaks sn up (pA), so a core stuck at zero current eventually restarts without power-down
 XPSP sn enh vmax vmax sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPSL sn vmax vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSN sn nb gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 5x the density of NB: trips well below the bias
 XNKa pbias sn ka gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNSLa ka pdb_l gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 8 segments: a few tens of nA at most
+XNSLa ka enh gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 8 segments: a few hundred nA at most
 XNKb vgr sn kb gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNSLb kb pdb_l gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 8 segments
+XNSLb kb enh gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 8 segments
 
 * power-down clamps
 XPPB pbias enh vmax vmax sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -131,10 +133,10 @@ XNIrearm2 rearm_l rearmb_l gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.10
 
 * level shifters to vmax
 * weak cross-coupled PMOS (L 2 um) against wide NMOS driven from VOUTC; no static current
-XPLSa pdh enh vmax vmax sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPLSb enh pdh vmax vmax sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNLSa pdh pdb_l gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNLSb enh pd_l gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPLSa pdh enh vmax vmax sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPLSb enh pdh vmax vmax sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNLSa pdh pdb_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNLSb enh pd_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPLSc bursth burstb_h vmax vmax sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPLSd burstb_h bursth vmax vmax sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNLSc bursth burstb_l gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
