@@ -14,8 +14,8 @@ PMOS with 2.0 V; the power-down clamps held the core until it flipped.
 
 ## Fix
 NSLa and NSLb take their gates from enh, the vmax-level enable. The shifter's pull-downs are 4/0.45 and
-its PMOS 0.3/4, so it flips in 0.13 us or less at every corner, VOUTC 0.8-1.15 V and vB 1.6-2.0 V
-(ref_start with probes of enh and pdh). ref_start at VOUTC 0.8 V: t_start 0.79, 0.47 and 0.33 us,
+its PMOS 0.3/4, so it flips in 0.13 us or less at ss_cold (VOUTC 0.8 V, vB 1.6 and 2.0 V) and at
+ff_hot (VOUTC 0.8 and 1.15 V, vB 1.6 and 2.0 V), in ref_start with probes on enh and pdh. ref_start at VOUTC 0.8 V: t_start 0.79, 0.47 and 0.33 us,
 bias_ok 236, 106 and 42 us at ss_cold, tt and ff_hot; at ss_cold with vB 2.0 V, 0.44 and 171 us.
 
 ## Note
