@@ -21,4 +21,4 @@ the kicks moved the bias nodes of the same loop.
   already clamp, so no bias node is kicked as the latch switches.
 
 blk_dly_eb at tt, ss_cold and ff_hot: the run 50 ns after the first gives the same tEB within
-0.05 %. No whole-circuit run was made with this cell.
+0.2 %. No whole-circuit run was made with this cell.
