@@ -4,11 +4,12 @@
 
 * thermoelectric source, 1 MOhm
 Vteg teg gnd {vs}
-Rteg teg VIN 1meg
+Rteg teg vin_b 1meg
 
-* input capacitor, 20 mOhm ESR
-CIN VIN cin_esr 75n
+* input capacitor, 20 mOhm ESR, and an ammeter on the regulator's VIN pin
+CIN vin_b cin_esr 75n
 RCIN cin_esr gnd 20m
+VAIN vin_b VIN 0
 
 * inductor, Q about 31 at 250 kHz, with its winding capacitance
 VL LXA l_in 0

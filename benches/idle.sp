@@ -1,30 +1,74 @@
-* idle: 20 nA load harvesting at vS 0.5 V from a charged CIN, then power-down; prints controller currents and harvested power
+* idle: 20 nA load harvesting at vS from a charged CIN, two packets at the maximum-power point, then power-down; prints controller currents, harvested power, packets, cpu_s
 .include ../cells/slcr.spice
 .include board.spice
 
-.param t_pd=76m t_stop=80m
-
 XDUT VIN LXA LXB VOUT VBAT VOUTC VBATC 0 PD VREFO VREFLD VMPP slcr
-XBRD VIN LXA LXB VOUT VBAT VOUTC VBATC PD VREFO VREFLD VMPP 0 board vdd={vdd} vs={vs} pd_until=20u pd_again={t_pd}
+XBRD VIN LXA LXB VOUT VBAT VOUTC VBATC PD VREFO VREFLD VMPP 0 board vdd={vdd} vs={vs} pd_until=20u pd_again=1
 Iload VOUT 0 20n
+
+* bench current that recharges CIN between packets; zero for the last 2 mV before VMPP
+Iset_vin 0 VIN pwl(0 0 1 0)
 
 * CIN charged to vS by an earlier power-down: harvesting must come back to VMPP
 .ic v(VOUT)=1.0 v(VIN)={vs} v(VBAT)={vdd}
 * an operating point with PD high, where every latch is reset, starts the run; nanoamp branches need
-* abstol below 1 pA, and 1 pS of gmin on every node would add nA of supply current; 10 TOhm from
-* every node to ground (rshunt) lets that operating point converge, for at most 0.1 pA a node;
-* KLU solves the matrix in half the time of the default solver
+* abstol below 1 pA; 10 TOhm from every node to ground (rshunt) lets that operating point converge,
+* for at most 0.1 pA a node
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13 klu
-* steps of at most 1 us: with 5 us or 50 us steps the run stopped ('timestep too small') where a
-* slow comparator edge (CP_MPP, the bias_ok detector) sets off the logic and the power switches
-.tran 2n {t_stop} 0 1u
-.save v(VOUT) v(VIN) v(XDUT.burst) v(XDUT.bias_ok) v(XDUT.g_mgb) v(XDUT.cmpp) i(v.xbrd.vaout) i(v.xbrd.vabat)
+* steps of at most 1 us: longer ones ended runs where a comparator edge sets off the logic
+.tran 2n 40m 0 1u
+.save v(VOUT) v(VIN) v(PD) v(XDUT.burst) v(XDUT.bias_ok) v(XDUT.g_mgb) v(XDUT.cmpp) v(XDUT.ra_start)
++ i(v.xbrd.vaout) i(v.xbrd.vabat) i(v.xbrd.vain) v(xbrd.teg)
 
 .control
+let i_vin = 75n*50
+let v_mpp = 0.59*v(xbrd.teg)[0]
+let v_near = v_mpp - 2m
+
+* from vS: the packets that bring vIN below VMPP, until CP_MPP has fallen
+stop when v(vin) < $&v_mpp
 run
+delete all
+stop when v(xdut.cmpp) < 0.5
+resume
+
+* two cycles: CIN recharged at 50 mV/ms to 2 mV under VMPP, then by the source alone to the packet
+let cycle = 0
+while cycle < 2
+  let t_now = time[length(time)-1]
+  let t_on = t_now + 1n
+  alter @iset_vin[pwl] = [ 0 0 $&t_now 0 $&t_on $&i_vin 1 $&i_vin ]
+  delete all
+  stop when v(vin) > $&v_near
+  resume
+  let t_now = time[length(time)-1]
+  let t_on = t_now + 1n
+  alter @iset_vin[pwl] = [ 0 0 $&t_now $&i_vin $&t_on 0 1 0 ]
+  delete all
+  stop when v(xdut.cmpp) > 0.5
+  resume
+  delete all
+  stop when v(xdut.ra_start) > 0.5
+  resume
+  delete all
+  stop when v(xdut.ra_start) < 0.5
+  resume
+  let cycle = cycle + 1
+end
+
+* the source alone for 2 ms, then power-down for 3 ms
+let t_pd = time[length(time)-1] + 2m
+let t_pd_end = t_pd + 5n
+let t_stop = t_pd + 3m
+alter @v.xbrd.vpdn[pwl] = [ 0 0 20u 0 20.005u 1 $&t_pd 1 $&t_pd_end 0 1 0 ]
+delete all
+stop when time > $&t_stop
+resume
+
 write idle.raw
-rusage time
+let vs_v = v(xbrd.teg)[0]
+echo "vs_v = $&vs_v"
+* CPU seconds of this ngspice process
+echo cpu_s = `awk 'BEGIN{p="self"; while(n<6){n++; f="/proc/" p "/stat"; getline l < f; close(f); split(l,a," "); if(a[2]=="(ngspice)"){printf "%.2f",(a[14]+a[15]+a[16]+a[17])/100; exit}; p=a[4]}}'`
 .endc
-.meas tran t_pd_s param='t_pd'
-.meas tran vs_v param='vs'
 .end

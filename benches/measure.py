@@ -12,6 +12,15 @@ BAND_HIGH = 1.05
 VO_NOMINAL = 1.000
 LD_FALLING_TRIP = 0.970
 SOURCE_RESISTANCE = 1e6
+INPUT_CAPACITANCE = 75e-9
+# a harvest packet's energize and drain lie inside this span; the pin current is read this long after it
+PACKET_SPAN = 10e-6
+QUIET_AFTER = 5e-6
+# the smallest rise of vO that a harvest packet into CO gives (vs 0.15 V, ss_cold: about 1 mV)
+LIFT_MIN = 0.1e-3
+# power-down current: read after the floating nodes have settled on leakage
+PD_SETTLE = 2e-3
+PD_AVERAGE = 0.9e-3
 
 
 class MeasureError(Exception):
@@ -92,6 +101,16 @@ def window(time, values, start, stop):
     if not pairs:
         raise MeasureError(f"no samples between {start:g} s and {stop:g} s")
     return pairs
+
+
+def value_at(time, values, at):
+    """Value at a time, interpolated between the samples around it."""
+    if not time or not time[0] <= at <= time[-1]:
+        raise MeasureError(f"no sample around {at:g} s")
+    for (t0, v0), (t1, v1) in zip(zip(time, values), zip(time[1:], values[1:])):
+        if t0 <= at <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return values[-1]
 
 
 def minimum(time, values, start, stop):
@@ -249,9 +268,17 @@ def figures_tes(columns, values):
     return figures
 
 
+def release_time(time, pd):
+    """Time of power-down release: PD's first falling edge."""
+    falls = crossings(time, pd, logic_high(time, pd, time[0], time[-1]), time[0], time[-1], -1)
+    if not falls:
+        raise MeasureError("PD is never released")
+    return falls[0]
+
+
 def figures_wake(columns, values):
-    t_release = values["t_release_s"]
     time = vector(columns, "time")
+    t_release = release_time(time, vector(columns, "v(pd)"))
     vout = vector(columns, "v(vout)")
     bias_ok = vector(columns, "v(xdut.bias_ok)")
     ready = crossings(time, bias_ok, logic_high(time, bias_ok, t_release, time[-1]), t_release, time[-1], +1)
@@ -275,61 +302,154 @@ def count_rises(time, values, start, stop):
     return len(crossings(time, values, logic_high(time, values, start, stop), start, stop, +1))
 
 
+def recharge(vs, rs, cin, v_low, v_trip, i_pin):
+    """Time and source energy of CIN's recharge from v_low to v_trip through rs, with i_pin drawn by
+    the regulator's VIN pin: v(t) = v_end - (v_end - v_low) exp(-t / rs cin), v_end = vs - i_pin rs."""
+    if not (rs > 0 and cin > 0):
+        raise MeasureError("source resistance and input capacitance must be positive")
+    v_end = vs - i_pin * rs
+    if not v_low < v_trip < v_end:
+        raise MeasureError(f"vIN cannot recharge from {v_low:.4g} V to {v_trip:.4g} V towards {v_end:.4g} V")
+    tau = rs * cin
+    span = v_end - v_low
+    duration = tau * math.log(span / (v_end - v_trip))
+    decay = 1 - math.exp(-duration / tau)
+    integral_v = v_end * duration - span * tau * decay
+    integral_v2 = (v_end * v_end * duration - 2 * v_end * span * tau * decay
+                   + span * span * tau / 2 * (1 - math.exp(-2 * duration / tau)))
+    return duration, (vs * integral_v - integral_v2) / rs
+
+
+def mpp_cycle_power_percent(time, vin, vs, rs, cin, start, stop, i_pin):
+    """Source power over its maximum vs^2 / 4 rs, in percent, over one maximum-power cycle: the packet
+    simulated from start (the energize) to stop (vIN's lowest), then CIN's recharge back to the level
+    at start, through the source and against the pin current i_pin."""
+    pairs = window(time, vin, start, stop)
+    if len(pairs) < 2:
+        raise MeasureError("the packet window holds fewer than two samples")
+    energy = sum((t1 - t0) * (v0 * (vs - v0) + v1 * (vs - v1)) / (2 * rs)
+                 for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]))
+    duration, recharge_energy = recharge(vs, rs, cin, pairs[-1][1], pairs[0][1], i_pin)
+    power = (energy + recharge_energy) / (pairs[-1][0] - pairs[0][0] + duration)
+    return 100 * power / (vs * vs / (4 * rs))
+
+
+def harvest_packet(time, vin, gate, start, stop):
+    """(energize start, time of vIN's lowest after it) of the first harvest packet in the window."""
+    rises, _ = pulse_widths(time, gate, start, stop)
+    if not rises:
+        raise MeasureError("no harvest packet fired")
+    lowest = minimum(time, vin, rises[0], min(rises[0] + PACKET_SPAN, stop))
+    return rises[0], lowest[0]
+
+
 def figures_static(columns, values):
-    t_settle, vs = values["t_settle_s"], values["vs_v"]
+    t_max, t_min, t_own = values["t_max_phase_s"], values["t_min_phase_s"], values["t_own_s"]
+    vs = values["vs_v"]
     time = vector(columns, "time")
     vout = vector(columns, "v(vout)")
     vin = vector(columns, "v(vin)")
     burst = vector(columns, "v(xdut.burst)")
     t_end = time[-1]
-    v_min = minimum(time, vout, t_settle, t_end)[1]
+    if not t_max < t_min < t_own < t_end:
+        raise MeasureError("the phases are out of order: the run did not reach its end")
+
+    # the packet of the first phase must land in CO, and the second phase must enter assist
+    t_energize, t_low = harvest_packet(time, vin, vector(columns, "v(xdut.g_mgb)"), t_max, t_min)
+    lift = maximum(time, vout, t_energize, t_min)[1] - value_at(time, vout, t_energize)
+    if lift < LIFT_MIN:
+        raise MeasureError(f"the packet of the first phase did not land in CO (vO rose {1e3 * lift:.3g} mV)")
+    entries = count_rises(time, burst, t_own, t_end)
+    if entries == 0:
+        raise MeasureError("vO reached no assist in the second phase")
+
+    # the regulator's own VIN pin current while CIN recharges
+    i_pin = average(time, vector(columns, "i(v.xbrd.vain)"), t_low + QUIET_AFTER, t_min)
     return {
-        "vo_min_v": v_min,
-        "vo_max_v": maximum(time, vout, t_settle, t_end)[1],
-        "vo_above_ld_mv": 1e3 * (v_min - LD_FALLING_TRIP),
-        "p_teg_pct": teg_power_percent(time, vin, vs, SOURCE_RESISTANCE, t_settle, t_end),
-        "assist_entries": count_rises(time, burst, t_settle, t_end),
+        "vo_min_v": minimum(time, vout, t_max, t_end)[1],
+        "vo_max_v": maximum(time, vout, t_max, t_end)[1],
+        "vo_lift_mv": 1e3 * lift,
+        "p_teg_pct": mpp_cycle_power_percent(time, vin, vs, SOURCE_RESISTANCE, INPUT_CAPACITANCE,
+                                             t_energize, t_low, i_pin),
+        "i_vin_na": 1e9 * i_pin,
+        "assist_entries": count_rises(time, burst, t_max, t_min),
     }
 
 
+def integral(time, values, start, stop):
+    """Time integral by the trapezoid rule over the window."""
+    pairs = window(time, values, start, stop)
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]))
+
+
+def cycle_current(time, supply, window_start, window_stop, quiet_stop, cycle):
+    """Average supply current over a cycle of the given length: the charge measured over the packet's
+    window, and the current measured after it (to quiet_stop) for the rest of the cycle."""
+    span = window_stop - window_start
+    if not 0 < span < cycle:
+        raise MeasureError(f"a packet window of {span:g} s does not fit a cycle of {cycle:g} s")
+    quiet = average(time, supply, window_stop, quiet_stop)
+    return (integral(time, supply, window_start, window_stop) + quiet * (cycle - span)) / cycle
+
+
 def figures_idle(columns, values):
-    t_pd, vs = values["t_pd_s"], values["vs_v"]
+    vs = values["vs_v"]
     time = vector(columns, "time")
     vin = vector(columns, "v(vin)")
-    gate = vector(columns, "v(xdut.g_mgb)")
-    vmpp = 0.59 * vs
+    vout = vector(columns, "v(vout)")
+    burst = vector(columns, "v(xdut.burst)")
+    pd = vector(columns, "v(pd)")
+    t_release = release_time(time, pd)
+    rises = crossings(time, pd, logic_high(time, pd, time[0], time[-1]), t_release, time[-1], +1)
+    if not rises:
+        raise MeasureError("PD is not asserted again at the end of the run")
+    t_pd = rises[0]
     figures = {}
 
     # the review's margin figures (R10) over the whole harvest, before power-down
-    vout = vector(columns, "v(vout)")
-    burst = vector(columns, "v(xdut.burst)")
-    figures["vo_above_ld_mv"] = 1e3 * (minimum(time, vout, time[0], t_pd)[1] - LD_FALLING_TRIP)
-    figures["assist_entries"] = count_rises(time, burst, time[0], t_pd)
+    figures["vo_above_ld_mv"] = 1e3 * (minimum(time, vout, t_release, t_pd)[1] - LD_FALLING_TRIP)
+    figures["assist_entries"] = count_rises(time, burst, t_release, t_pd)
 
-    # harvesting is back at the maximum-power point once vIN has first fallen below VMPP
-    below = crossings(time, vin, vmpp, time[0], t_pd, -1)
+    # packets at the maximum-power point, once vIN has first fallen below VMPP
+    below = crossings(time, vin, 0.59 * vs, t_release, t_pd, -1)
     if not below:
         raise MeasureError("vIN never fell below VMPP: harvesting did not resume")
+    gate = vector(columns, "v(xdut.g_mgb)")
     rises, _ = pulse_widths(time, gate, below[0], t_pd)
     figures["mpp_packets"] = len(rises)
-    if len(rises) < 2:
-        raise MeasureError(f"{len(rises)} packet(s) after vIN settled; two are needed for a whole MPP cycle")
-    start, stop = rises[0], rises[-1]
-    figures["p_teg_pct"] = teg_power_percent(time, vin, vs, SOURCE_RESISTANCE, start, stop)
+    if not rises:
+        raise MeasureError("no packet at the maximum-power point")
 
-    # controller current from VOUTC and VBATC, averaged over whole MPP cycles
+    # the last packet's cycle: energize to vIN's lowest, then CIN's recharge through the source
+    t_energize = rises[-1]
+    t_low = minimum(time, vin, t_energize, min(t_energize + PACKET_SPAN, t_pd))[0]
+    rearm = vector(columns, "v(xdut.ra_start)")
+    rearm_ends = crossings(time, rearm, logic_high(time, rearm, t_energize, t_pd), t_energize, t_pd, -1)
+    if not rearm_ends:
+        raise MeasureError("the re-arm wait after the last packet did not end")
+    t_quiet = rearm_ends[0] + QUIET_AFTER
+    i_pin = average(time, vector(columns, "i(v.xbrd.vain)"), t_quiet, t_pd)
+    figures["p_teg_pct"] = mpp_cycle_power_percent(time, vin, vs, SOURCE_RESISTANCE, INPUT_CAPACITANCE,
+                                                   t_energize, t_low, i_pin)
+    cycle = t_low - t_energize + recharge(vs, SOURCE_RESISTANCE, INPUT_CAPACITANCE,
+                                          value_at(time, vin, t_low), value_at(time, vin, t_energize), i_pin)[0]
+    figures["t_cycle_ms"] = 1e3 * cycle
+
+    # controller current from VOUTC and VBATC over that cycle, and in power-down
     supply = [a + b for a, b in zip(vector(columns, "i(v.xbrd.vaout)"), vector(columns, "i(v.xbrd.vabat)"))]
-    figures["i_ctl_na"] = 1e9 * average(time, supply, start, stop)
-    figures["i_pd_na"] = 1e9 * average(time, supply, t_pd + 0.6 * (time[-1] - t_pd), time[-1])
+    figures["i_ctl_na"] = 1e9 * cycle_current(time, supply, t_energize - QUIET_AFTER, t_quiet, t_pd, cycle)
+    if time[-1] - t_pd < PD_SETTLE + PD_AVERAGE:
+        raise MeasureError("the run ends before the power-down current has settled")
+    figures["i_pd_na"] = 1e9 * average(time, supply, t_pd + PD_SETTLE, t_pd + PD_SETTLE + PD_AVERAGE)
     return figures
 
 
 BENCHES = {
     "load_step": (figures_load_step, ["t_step_s", "t_fall_s"]),
     "tes": (figures_tes, []),
-    "wake": (figures_wake, ["t_release_s"]),
-    "static": (figures_static, ["t_settle_s", "vs_v"]),
-    "idle": (figures_idle, ["t_pd_s", "vs_v"]),
+    "wake": (figures_wake, []),
+    "static": (figures_static, ["t_max_phase_s", "t_min_phase_s", "t_own_s", "vs_v"]),
+    "idle": (figures_idle, ["vs_v"]),
 }
 
 
@@ -342,12 +462,13 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     log_path = os.path.join(folder, "run.log")
     try:
-        figures = {}
-        if bench != "cpu":
+        # whole-circuit decks print their own cpu_s; "cpu" reads it from a block deck's log
+        if bench == "cpu":
+            figures = {"cpu_s": cpu_seconds(log_path)}
+        else:
             function, names = BENCHES[bench]
             columns = read_raw(os.path.join(folder, f"{bench}.raw"))
             figures = function(columns, log_values(log_path, names))
-        figures["cpu_s"] = cpu_seconds(log_path)
     except MeasureError as error:
         print(f"measure.py {bench}: {error}", file=sys.stderr)
         return 1

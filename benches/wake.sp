@@ -1,28 +1,43 @@
-* wake: power-down released with vO at vo0 and CIN charged to vS; prints the time until vO settles in its window
+* wake: power-down released with vO at vo0 and CIN charged to vS; prints the time until vO settles in its window, vO's peak, cpu_s
 .include ../cells/slcr.spice
 .include board.spice
 
-.param vo0=0.8 t_release=20u t_stop=1500u
+.param vo0=0.8
 
 XDUT VIN LXA LXB VOUT VBAT VOUTC VBATC 0 PD VREFO VREFLD VMPP slcr
-XBRD VIN LXA LXB VOUT VBAT VOUTC VBATC PD VREFO VREFLD VMPP 0 board vdd={vdd} vs={vs} pd_until={t_release}
+XBRD VIN LXA LXB VOUT VBAT VOUTC VBATC PD VREFO VREFLD VMPP 0 board vdd={vdd} vs={vs} pd_until=20u
 Iload VOUT 0 20n
 
 * a long power-down: CIN has charged to the open-circuit voltage
 .ic v(VOUT)={vo0} v(VIN)={vs} v(VBAT)={vdd}
 * an operating point with PD high, where every latch is reset, starts the run; nanoamp branches need
-* abstol below 1 pA, and 1 pS of gmin on every node would add nA of supply current; 10 TOhm from
-* every node to ground (rshunt) lets that operating point converge, for at most 0.1 pA a node;
-* KLU solves the matrix in half the time of the default solver
+* abstol below 1 pA; 10 TOhm from every node to ground (rshunt) lets that operating point converge,
+* for at most 0.1 pA a node
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13 klu
-.tran 2n {t_stop} 0 500n
+.tran 2n 1.5m 0 500n
 .save v(VOUT) v(VIN) v(LXA) v(LXB) v(XDUT.vmax) v(XDUT.bias_ok) v(XDUT.cld) v(XDUT.co) v(XDUT.cmpp)
-+ v(XDUT.burst) i(v.xbrd.vl)
++ v(XDUT.burst) i(v.xbrd.vl) v(PD)
 
 .control
+* run until the reference is up and 100 us more, then until any assist has ended and 20 us more
+stop when v(xdut.bias_ok) > 0.5
 run
+let t_check = time[length(time)-1] + 100u
+delete all
+stop when time > $&t_check
+resume
+if v(xdut.burst)[length(time)-1] > 0.5
+  delete all
+  stop when v(xdut.burst) < 0.5
+  resume
+end
+let t_check = time[length(time)-1] + 20u
+delete all
+stop when time > $&t_check
+resume
+
 write wake.raw
-rusage time
+* CPU seconds of this ngspice process
+echo cpu_s = `awk 'BEGIN{p="self"; while(n<6){n++; f="/proc/" p "/stat"; getline l < f; close(f); split(l,a," "); if(a[2]=="(ngspice)"){printf "%.2f",(a[14]+a[15]+a[16]+a[17])/100; exit}; p=a[4]}}'`
 .endc
-.meas tran t_release_s param='t_release'
 .end

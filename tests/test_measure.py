@@ -107,6 +107,199 @@ class LoadStepTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vmax_margin_v"], 1.8 - 1.03, delta=0.01)
 
 
+def euler_cycle(vs, rs, cin, v_low, v_trip, i_pin, step=1e-6):
+    """Recharge time and source energy by plain Euler steps, an independent check of measure.recharge."""
+    v, t, energy = v_low, 0.0, 0.0
+    while v < v_trip:
+        energy += v * (vs - v) / rs * step
+        v += ((vs - v) / rs - i_pin) / cin * step
+        t += step
+    return t, energy
+
+
+class HarvestCycleTest(unittest.TestCase):
+    def test_recharge_against_euler(self):
+        print("CIN's recharge from a packet's low back to the trip")
+        for i_pin in (0.0, 20e-9):
+            duration, energy = measure.recharge(0.5, 1e6, 75e-9, 0.2, 0.3, i_pin)
+            expect_t, expect_e = euler_cycle(0.5, 1e6, 75e-9, 0.2, 0.3, i_pin)
+            self.assertAlmostEqual(duration, expect_t, delta=1e-5 * expect_t + 2e-6)
+            self.assertAlmostEqual(energy, expect_e, delta=1e-4 * expect_e)
+        # without pin current: 75 ms ln(0.3 / 0.2)
+        self.assertAlmostEqual(measure.recharge(0.5, 1e6, 75e-9, 0.2, 0.3, 0.0)[0], 0.075 * 0.4054651, places=6)
+
+    def test_recharge_that_cannot_end_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.recharge(0.5, 1e6, 75e-9, 0.2, 0.49, 20e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.recharge(0.5, 1e6, 75e-9, 0.3, 0.2, 0.0)
+
+    def test_cycle_power_near_and_away_from_the_optimum(self):
+        # a packet that sags vIN by a tenth of a mV at vs / 2 draws the maximum power
+        time = [0.0, 1 * US, 2 * US]
+        self.assertAlmostEqual(measure.mpp_cycle_power_percent(time, [0.25, 0.2499, 0.2499], 0.5, 1e6, 75e-9,
+                                                               0, 2 * US, 0.0), 100.0, delta=0.01)
+        # a cycle between 0.2 and 0.3 V, against the independent integration
+        duration, energy = euler_cycle(0.5, 1e6, 75e-9, 0.2, 0.3, 0.0)
+        packet = [0.3, 0.25, 0.2]
+        packet_energy = sum(1 * US * (a * (0.5 - a) + b * (0.5 - b)) / 2e6 for a, b in zip(packet, packet[1:]))
+        expect = 100 * (energy + packet_energy) / (duration + 2 * US) / (0.25 / 4e6)
+        self.assertAlmostEqual(measure.mpp_cycle_power_percent(time, packet, 0.5, 1e6, 75e-9, 0, 2 * US, 0.0),
+                               expect, delta=0.01)
+        # a quarter of vs draws 75 %
+        self.assertAlmostEqual(measure.mpp_cycle_power_percent(time, [0.125, 0.12499, 0.12499], 0.5, 1e6,
+                                                               75e-9, 0, 2 * US, 0.0), 75.0, delta=0.01)
+
+
+def static_run(lift=0.010, assist=True):
+    """Columns of a synthetic static run: a packet at 1 ms into CO, the pull to CP_LD's trip from 2 ms,
+    vO's own fall from 2.2 ms, the assist from 2.5 to 2.6 ms."""
+    time = [index * 1e-6 for index in range(3001)]
+    vout, vin, gate, burst = [], [], [], []
+    for t in time:
+        us = t / US
+        if us < 1003:
+            vo = 1.010
+        elif us < 2000:
+            vo = 1.010 + lift
+        elif us < 2200:
+            vo = 1.010 + lift - (1.010 + lift - 0.9705) * (us - 2000) / 200
+        elif us < 2500:
+            vo = 0.9705 - 0.0012 * (us - 2200) / 300
+        else:
+            vo = 0.9693 + 0.02 * min(1.0, (us - 2500) / 3)
+        vout.append(vo)
+        if us < 1000:
+            vin.append(0.295)
+        elif us < 1003:
+            vin.append(max(0.2065, 0.295 - 0.0885 * (us - 1000) / 2.2))
+        else:
+            vin.append(0.2065 + 0.0001 * (us - 1003) / 1000)
+        gate.append(1.8 if 1000 <= us < 1002.2 else 0.0)
+        burst.append(1.0 if assist and 2500 <= us < 2600 else 0.0)
+    return {"time": time, "v(vout)": vout, "v(vin)": vin, "v(xdut.g_mgb)": gate, "v(xdut.burst)": burst,
+            "i(v.xbrd.vain)": [1e-9] * len(time)}
+
+
+class StaticTest(unittest.TestCase):
+    values = {"t_max_phase_s": 500 * US, "t_min_phase_s": 2000 * US, "t_own_s": 2200 * US, "vs_v": 0.5}
+
+    def test_extremes_of_both_phases(self):
+        print("figures of a synthetic static run")
+        figures = measure.figures_static(static_run(), self.values)
+        self.assertAlmostEqual(figures["vo_max_v"], 1.020, places=6)
+        self.assertAlmostEqual(figures["vo_min_v"], 0.9693, places=6)
+        self.assertAlmostEqual(figures["vo_lift_mv"], 10.0, delta=0.01)
+        self.assertAlmostEqual(figures["i_vin_na"], 1.0, places=6)
+        self.assertEqual(figures["assist_entries"], 0)
+        self.assertGreater(figures["p_teg_pct"], 90)
+
+    def test_packet_that_misses_co_fails(self):
+        # a packet sent to VBAT leaves vO flat or a few uV up
+        for lift in (0.0, 0.00005):
+            with self.assertRaises(measure.MeasureError):
+                measure.figures_static(static_run(lift=lift), self.values)
+
+    def test_missing_assist_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.figures_static(static_run(assist=False), self.values)
+
+    def test_phases_out_of_order_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.figures_static(static_run(), dict(self.values, t_own_s=3500 * US))
+
+
+def pulse(us, start, stop, high=1.0):
+    return high if start <= us < stop else 0.0
+
+
+def idle_run(second_packet=True, pd_again=True):
+    """Columns of a synthetic idle run on a 2 us grid: release at 20 us, vIN from vS to 0.25 V at
+    100 us, MPP packets at 1000 and 3000 us, re-arm waits of 50 us, power-down at 6000 us."""
+    time = [index * 2e-6 for index in range(4501)]
+    columns = {name: [] for name in ("v(pd)", "v(vin)", "v(vout)", "v(xdut.burst)", "v(xdut.g_mgb)",
+                                     "v(xdut.ra_start)", "i(v.xbrd.vaout)", "i(v.xbrd.vabat)",
+                                     "i(v.xbrd.vain)")}
+    packets = (1000, 3000) if second_packet else (1000,)
+    for t in time:
+        us = round(t / US)
+        after = [p for p in packets if p < us]
+        if us < 100:
+            vin = 0.5
+        elif not after:
+            vin = 0.25 + 0.045 * (us - 100) / 900
+        elif us <= after[-1] + 4:
+            vin = 0.295 - 0.0885 * (us - after[-1]) / 4
+        else:
+            vin = 0.2065 + 0.0885 * min(1.0, (us - after[-1] - 4) / 1996)
+        columns["v(pd)"].append(1.0 if us < 20 or (pd_again and us >= 6000) else 0.0)
+        columns["v(vin)"].append(vin)
+        columns["v(vout)"].append(1.0)
+        columns["v(xdut.burst)"].append(0.0)
+        columns["v(xdut.g_mgb)"].append(1.8 if any(p <= us < p + 20 for p in packets) else 0.0)
+        columns["v(xdut.ra_start)"].append(1.0 if any(p + 10 <= us < p + 60 for p in packets) else 0.0)
+        # 10 nA from each supply, 1 nA in power-down, 1 uA more on VOUTC during each re-arm window
+        extra = 1e-6 if any(p <= us < p + 60 for p in packets) else 0.0
+        columns["i(v.xbrd.vaout)"].append((0.5e-9 if us >= 6000 else 10e-9) + extra)
+        columns["i(v.xbrd.vabat)"].append(0.5e-9 if us >= 6000 else 10e-9)
+        columns["i(v.xbrd.vain)"].append(0.0)
+    columns["time"] = time
+    return columns
+
+
+class IdleTest(unittest.TestCase):
+    def test_known_currents_and_packets(self):
+        print("figures of a synthetic idle run")
+        figures = measure.figures_idle(idle_run(), {"vs_v": 0.5})
+        self.assertEqual(figures["mpp_packets"], 2)
+        self.assertEqual(figures["assist_entries"], 0)
+        self.assertAlmostEqual(figures["vo_above_ld_mv"], 30.0, places=6)
+        self.assertAlmostEqual(figures["i_pd_na"], 1.0, places=3)
+        # 20 nA quiet, plus 1 uA for 60 us over the computed cycle
+        cycle = figures["t_cycle_ms"] * 1e-3
+        self.assertAlmostEqual(figures["i_ctl_na"], 20 + 1e3 * 60e-6 / cycle, delta=0.3)
+        self.assertGreater(figures["p_teg_pct"], 90)
+
+    def test_cycle_current_counts_the_window_once(self):
+        time = [index * 1e-6 for index in range(101)]
+        supply = [2e-6 if index < 10 else 1e-6 for index in range(101)]
+        # 10 us at 2 uA in a 40 us cycle, 1 uA the rest: 1.25 uA
+        self.assertAlmostEqual(measure.cycle_current(time, supply, 0, 10e-6, 100e-6, 40e-6), 1.25e-6, delta=2e-8)
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_current(time, supply, 0, 50e-6, 100e-6, 40e-6)
+
+    def test_run_without_power_down_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.figures_idle(idle_run(pd_again=False), {"vs_v": 0.5})
+
+
+class WakeTest(unittest.TestCase):
+    def columns(self, end_vo):
+        time, vout = ramp([(0, 0.8), (200, 0.8), (210, 0.99), (300, end_vo)])
+        return {"time": time, "v(vout)": vout,
+                "v(pd)": [pulse(t / US, 0, 20) for t in time],
+                "v(xdut.bias_ok)": [pulse(t / US, 150, 1000) for t in time]}
+
+    def test_known_wake(self):
+        print("figures of a synthetic wake")
+        figures = measure.figures_wake(self.columns(0.985), {})
+        # released at 20 us, vO in the band from 200 + 10 * 0.15 / 0.19 us
+        self.assertAlmostEqual(figures["bias_ok_us"], 130, delta=0.2)
+        self.assertAlmostEqual(figures["t_window_us"], 200 + 10 * 0.15 / 0.19 - 20, delta=0.2)
+        self.assertAlmostEqual(figures["vo_peak_v"], 0.99, places=6)
+
+    def test_wake_that_ends_outside_the_band(self):
+        figures = measure.figures_wake(self.columns(0.94), {})
+        self.assertEqual(figures["settled"], 0)
+        self.assertAlmostEqual(figures["t_window_us"], 280, delta=0.2)
+
+    def test_wake_without_release_fails(self):
+        columns = self.columns(0.985)
+        columns["v(pd)"] = [1.0] * len(columns["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.figures_wake(columns, {})
+
+
 class FilesTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
