@@ -1,4 +1,4 @@
-* blk_drv: drv driving pwr through every enable state the logic uses; prints tpd_*_ns, dead_*_ns, turn_ns, i_static_na, e_cycle_pj, lv_peak_v, mi_on_ok, moi_on_ok, cpu_s
+* blk_drv: drv driving pwr through every enable state the logic uses; prints tpd_*_ns, dead_*_ns, turn_ns, lsu_delay_ns, i_static_na, e_cycle_pj, lv_peak_v, mi_on_ok, moi_on_ok, cpu_s
 
 .param voutc_v=1.0
 
@@ -48,6 +48,19 @@ XB4 en_mb pmb_r voutc 0 sg13g2_buf_1
 XB5 en_mob pmob_r voutc 0 sg13g2_buf_1
 XB6 en_md pmd_r voutc 0 sg13g2_buf_1
 
+* one up-shifter alone at vmax 2.0 V and VOUTC 0.8 V, its own supplies, input high for 1 us
+Vvm2 vm2 0 2.0
+Rvm2 vm2 vmax2 10
+Cvm2 vmax2 0 1p
+Voc2 oc2_s 0 0.8
+Roc2 oc2_s voutc2 10
+Vls pls 0 pwl(0 0 1000n 0 {1000n+e} 0.8 2000n 0.8 {2000n+e} 0)
+Rls pls pls_r 100
+XBL ls_in pls_r voutc2 0 sg13g2_buf_1
+XLS ls_in ls_in_n ls_out ls_out_n vmax2 voutc2 0 drv_lsu
+XLS1 ls_out ls_o1 vmax2 0 drv_inv wn=2u wp=4u
+XLS2 ls_out_n ls_o2 vmax2 0 drv_inv wn=2u wp=4u
+
 * block under test, its real load, and the logic reading the sense outputs
 Xdut en_mi en_moi en_mgb en_mb en_mob en_md g_mi g_moi g_mgb g_mb g_mob g_md mi_on moi_on
 + vmax_d voutc_d 0 drv
@@ -71,8 +84,7 @@ Va_md g_md p_md 0
 + v(g_mi) v(g_moi) v(g_mgb) v(g_mb) v(g_mob) v(g_md) v(mi_on) v(moi_on)
 + v(oc_s) v(vmax) v(vmax_d) v(voutc) v(vbat) v(vout) i(vam_vmax) i(vam_voutc)
 + i(va_mi) i(va_moi) i(va_mgb) i(va_mb) i(va_mob) i(va_md)
-+ v(xdut.xlmi.c1) v(xdut.xlmi.c2) v(xdut.xlmoi.c1) v(xdut.xlmoi.c2) v(xdut.xlmgb.c1) v(xdut.xlmgb.c2)
-+ v(xdut.xlmb.c1) v(xdut.xlmb.c2) v(xdut.xlmob.c1) v(xdut.xlmob.c2) v(xdut.xlmd.c1) v(xdut.xlmd.c2)
++ v(ls_in) v(ls_out) v(ls_out_n) v(vmax2) v(voutc2) v(ls_in_n)
 + v(xdut.en_mi_n) v(xdut.en_moi_n) v(xdut.en_mgb_n) v(xdut.en_mb_n) v(xdut.en_mob_n) v(xdut.en_md_n)
 
 .control
@@ -106,6 +118,13 @@ let tpd_mob_on_ns = t_mob_on*1e9
 let tpd_mob_off_ns = t_mob_off*1e9
 let tpd_md_on_ns = t_md_on*1e9
 let tpd_md_off_ns = t_md_off*1e9
+
+* the lone shifter at vmax 2.0 V, VOUTC 0.8 V: input at half of 0.8 V to output at half of vmax2
+meas tran t_ls_rise trig v(ls_in) val=0.4 rise=1 targ v(ls_out) val=1.0 rise=1
+meas tran t_ls_fall trig v(ls_in) val=0.4 fall=1 targ v(ls_out) val=1.0 fall=1
+let lsu_rise_ns = t_ls_rise*1e9
+let lsu_fall_ns = t_ls_fall*1e9
+let lsu_delay_ns = (lsu_rise_ns+lsu_fall_ns+abs(lsu_rise_ns-lsu_fall_ns))/2
 
 * handovers on LXB: conduction is VGS above 0.4 V for MGB, VSG above 0.4 V for MB (source VBAT) and MOB (source vO)
 let vsg_mb = v(vbat)-v(g_mb)
@@ -190,30 +209,13 @@ let psup = v(vmax_d)*i(vam_vmax)+v(voutc)*i(vam_voutc)
 meas tran e_cyc integ psup from=5195n to=5995n
 let e_cycle_pj = e_cyc*1e12
 
-* lv devices of the up-shifters: pull-down drains under the cascodes against source and gate,
-* local inverter output against its input and both rails
+* lv devices of the up-shifters: the local inverter, its output against its input and both rails
 let pk = 0
-let x = vecmax(v(xdut.xlmi.c1))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmi.c1)-v(en_mi)))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmi.c2))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmi.c2)-v(xdut.en_mi_n)))
-let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(abs(v(xdut.en_mi_n)-v(en_mi)))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(xdut.en_mi_n))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(voutc)-v(xdut.en_mi_n))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmoi.c1))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmoi.c1)-v(en_moi)))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmoi.c2))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmoi.c2)-v(xdut.en_moi_n)))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(abs(v(xdut.en_moi_n)-v(en_moi)))
 let pk = (pk+x+abs(pk-x))/2
@@ -221,27 +223,11 @@ let x = vecmax(v(xdut.en_moi_n))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(voutc)-v(xdut.en_moi_n))
 let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmgb.c1))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmgb.c1)-v(en_mgb)))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmgb.c2))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmgb.c2)-v(xdut.en_mgb_n)))
-let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(abs(v(xdut.en_mgb_n)-v(en_mgb)))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(xdut.en_mgb_n))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(voutc)-v(xdut.en_mgb_n))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmb.c1))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmb.c1)-v(en_mb)))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmb.c2))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmb.c2)-v(xdut.en_mb_n)))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(abs(v(xdut.en_mb_n)-v(en_mb)))
 let pk = (pk+x+abs(pk-x))/2
@@ -249,27 +235,11 @@ let x = vecmax(v(xdut.en_mb_n))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(voutc)-v(xdut.en_mb_n))
 let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmob.c1))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmob.c1)-v(en_mob)))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmob.c2))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmob.c2)-v(xdut.en_mob_n)))
-let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(abs(v(xdut.en_mob_n)-v(en_mob)))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(xdut.en_mob_n))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(voutc)-v(xdut.en_mob_n))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmd.c1))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmd.c1)-v(en_md)))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(v(xdut.xlmd.c2))
-let pk = (pk+x+abs(pk-x))/2
-let x = vecmax(abs(v(xdut.xlmd.c2)-v(xdut.en_md_n)))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(abs(v(xdut.en_md_n)-v(en_md)))
 let pk = (pk+x+abs(pk-x))/2
@@ -277,11 +247,18 @@ let x = vecmax(v(xdut.en_md_n))
 let pk = (pk+x+abs(pk-x))/2
 let x = vecmax(v(voutc)-v(xdut.en_md_n))
 let pk = (pk+x+abs(pk-x))/2
+let x = vecmax(abs(v(ls_in_n)-v(ls_in)))
+let pk = (pk+x+abs(pk-x))/2
+let x = vecmax(v(ls_in_n))
+let pk = (pk+x+abs(pk-x))/2
+let x = vecmax(v(voutc2)-v(ls_in_n))
+let pk = (pk+x+abs(pk-x))/2
 let lv_peak_v = pk
 
 print tpd_mi_on_ns tpd_mi_off_ns tpd_moi_on_ns tpd_moi_off_ns tpd_mgb_on_ns tpd_mgb_off_ns
 print tpd_mb_on_ns tpd_mb_off_ns tpd_mob_on_ns tpd_mob_off_ns tpd_md_on_ns tpd_md_off_ns
 print dead_mgb_mb_ns dead_mb_mgb_ns dead_mgb_mob_ns dead_mob_mgb_ns turn_ns tpd_mgb_ho_ns tpd_mob_ho_ns
+print lsu_rise_ns lsu_fall_ns lsu_delay_ns
 print e_cycle_pj lv_peak_v mi_on_ok moi_on_ok sense_mi_ns sense_moi_ns
 
 print i_off_na i_mi_na i_mi_mgb_na i_mi_mob_na i_mi_mb_na i_moi_mb_na i_moi_na i_moi_mgb_na i_md_na

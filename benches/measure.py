@@ -12,6 +12,8 @@ BAND_HIGH = 1.05
 VO_NOMINAL = 1.000
 LD_FALLING_TRIP = 0.970
 SOURCE_RESISTANCE = 1e6
+RAIL_MARGIN = 0.3
+PACKET_LEAD = 0.1e-6
 
 
 class MeasureError(Exception):
@@ -222,6 +224,25 @@ def pulse_widths(time, values, start, stop):
     return rises, widths
 
 
+def excursion(time, beyond, start, stop, margin):
+    """Worst excursion of a node past its rail, given beyond = volts past the rail (positive
+    outside): (peak in volts, 0 if it never leaves; longest single stretch more than margin past
+    the rail, in seconds, with its ends interpolated)."""
+    pairs = window(time, beyond, start, stop)
+    peak = max(0.0, max(value for _, value in pairs))
+    longest = 0.0
+    entered = pairs[0][0] if pairs[0][1] > margin else None
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        if v0 <= margin < v1:
+            entered = t0 + (margin - v0) * (t1 - t0) / (v1 - v0)
+        elif v0 > margin >= v1 and entered is not None:
+            longest = max(longest, t0 + (margin - v0) * (t1 - t0) / (v1 - v0) - entered)
+            entered = None
+    if entered is not None:
+        longest = max(longest, pairs[-1][0] - entered)
+    return peak, longest
+
+
 def figures_tes(columns, values):
     time = vector(columns, "time")
     gate = vector(columns, "v(xdut.g_mgb)")
@@ -246,6 +267,19 @@ def figures_tes(columns, values):
     figures["lx_ring_mv"] = 1e3 * maximum(time, across, ring_from, ring_to)[1]
     figures["lxb_min_v"] = minimum(time, lxb, rises[0], ring_to)[1]
     figures["points_per_packet"] = len(window(time, lxb, rises[0], ring_to))
+
+    # LX nodes past their rails over the packet, from just before MGB turns on
+    vmax = vector(columns, "v(xdut.vmax)")
+    if not len(vmax) == len(lxa) == len(lxb) == len(time):
+        raise MeasureError("the LX and vmax vectors differ in length from time")
+    start = max(time[0], rises[0] - PACKET_LEAD)
+    for name, node in (("lxa", lxa), ("lxb", lxb)):
+        above = [v - rail for v, rail in zip(node, vmax)]
+        below = [-v for v in node]
+        for side, beyond in (("over", above), ("under", below)):
+            volts, seconds = excursion(time, beyond, start, ring_to, RAIL_MARGIN)
+            figures[f"{name}_{side}_v"] = volts
+            figures[f"{name}_{side}_ns"] = 1e9 * seconds
     return figures
 
 

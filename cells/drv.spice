@@ -2,31 +2,36 @@
 
 * up-shifter, VOUTC logic to vmax
 .subckt drv_lsu in in_n out out_n vmax voutc gnd
-* local inverse of in: lv, stacked to 8 pA at tt; an hv inverter's overlap let a fast input
-* edge kick in_n 0.17 V over VOUTC (1.32 V gate to drain on XMN2 at VOUTC 1.15 V), and
-* damping that with a capacitor made it 8 ns slow at VOUTC 0.8 V, ss 0 C
-XMI1 in_n in ip voutc sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI2 ip in voutc voutc sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* local inverse of in: lv, stacked for about 10 pA of leakage at tt
+XMI1 in_n in ip voutc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2 ip in voutc voutc sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI3 in_n in in_x gnd sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMI4 in_x in gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-* 5 fF: the kick stays 0.05 V
-XCK in_n gnd cap_cmim w=1.8u l=1.8u
-* lv pull-downs, narrow: the off one leaks 7 pA under its cascode
-XMN1 c1 in gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN2 c2 in_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* hv cascodes, gate on VOUTC: hold the lv drains below VOUTC; 6u wins at VGS 0.8 V, ss 0 C
-XMC1 out_n voutc c1 gnd sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMC2 out voutc c2 gnd sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* cross-coupled loads
-XMP1 out_n out p1 vmax sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP2 out out_n p2 vmax sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* each load in series with a PMOS on its own side's input: VSG only vmax - VOUTC while
-* that side pulls down, full vmax while it pulls up
-XMS1 p1 in vmax vmax sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2 p2 in_n vmax vmax sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reset: hv pull-down on out, against the keeper alone
+XMR out in_n gnd gnd sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* set: hv pull-down into a PMOS diode, mirrored three times onto out. The series NMOS on out_n
+* ends the pulse once out is up, so neither state draws current and no load PMOS fights the
+* pull-downs, whatever vmax - VOUTC.
+XMS1 s1 in gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS2 a out_n s1 gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD a a vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMM out a vmax vmax sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* bleeder, 0.7 uA: takes a to vmax after each pulse, where a floating diode creeps for microseconds
+XMB a gnd vmax vmax sg13_hv_pmos w=0.3u l=12u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* keeper, weak: 2 uA at vmax 2.0 V, ss 0 C, against 24 uA of reset pull-down at VOUTC 0.8 V
+XMK out out_n vmax vmax sg13_hv_pmos w=0.3u l=4u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* out_n: trips above mid-rail, so the set pulse lasts until out is well up
+XMOP out_n out vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMON out_n out gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 XCw1 out 0 cparasitic c=3f
 XCw2 out_n 0 cparasitic c=3f
 XCw3 in_n 0 cparasitic c=2f
+XCw4 a 0 cparasitic c=2f
 .ends drv_lsu
 
 * hv inverter of scalable width
@@ -55,42 +60,38 @@ XI4 s_moi moi_a vmax gnd drv_inv wn=2u wp=4u
 XI5 moi_a moi_b vmax gnd drv_inv wn=8u wp=16u
 XI6 moi_b g_moi vmax gnd drv_inv wn=24u wp=48u
 
-* interlock delays on the sensed gates: 80 kOhm and 65 fF, RC 5 ns, spread by R and C alone;
-* the gate stages trip near mid-swing, the delay keeps 4 ns of dead time at ff 70 C
-XRD1 g_mb mb_d gnd rppd w=0.5u l=152u b=0
-XCD1 mb_d gnd cap_cmim w=6.5u l=6.5u
-XRD2 g_mob mob_d gnd rppd w=0.5u l=152u b=0
-XCD2 mob_d gnd cap_cmim w=6.5u l=6.5u
-XRD3 g_mgb mgb_d gnd rppd w=0.5u l=152u b=0
-XCD3 mgb_d gnd cap_cmim w=6.5u l=6.5u
+* switch gates sensed at their own device's threshold: a wide sensing device against a narrow
+* one, of the same kind as the switch, so the trip follows the switch over the corners
+* mgb_off: MGB gate below about an hv NMOS threshold
+XSG1 g_mgb mgb_off vmax gnd drv_inv wn=6u wp=1u
+* mb_on, mob_on: MB or MOB gate more than about an hv PMOS threshold below vmax; vmax is at
+* least VBAT and vO, so each reads on for longer than its switch conducts
+XSB1 g_mb mb_on vmax gnd drv_inv wn=0.5u wp=6u
+XSB2 g_mob mob_on vmax gnd drv_inv wn=0.5u wp=6u
 
-* MGB only once the MB and MOB gates are high (off)
-XMGA1 mgb_n s_mgb vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA2 mgb_n mb_d vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA3 mgb_n mob_d vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA4 mgb_n s_mgb mgb_x gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA5 mgb_x mb_d mgb_y gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMGA6 mgb_y mob_d gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XI7 mgb_n mgb_a vmax gnd drv_inv wn=2u wp=4u
-XI8 mgb_a mgb_b vmax gnd drv_inv wn=6u wp=12u
+* MGB once MB and MOB are sensed off: NOR of s_mgb_n, mb_on and mob_on, 2.1 pC of gate
+XMGA1 mgb_p1 s_mgb_n vmax vmax sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMGA2 mgb_p2 mb_on mgb_p1 vmax sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMGA3 mgb_en mob_on mgb_p2 vmax sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMGA4 mgb_en s_mgb_n gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGA5 mgb_en mb_on gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGA6 mgb_en mob_on gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI8 mgb_en mgb_b vmax gnd drv_inv wn=4u wp=8u
 XI9 mgb_b g_mgb vmax gnd drv_inv wn=16u wp=32u
 
-* MGB gate sensed low; a strong NMOS keeps the trip low
-XSG1 mgb_d mgb_off vmax gnd drv_inv wn=2u wp=1u
-
-* MB only once the MGB gate is low (off): 3.4 pC
+* MB once MGB is sensed off: 3.4 pC
 XMBA1 mb_n s_mb vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBA2 mb_n mgb_off vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBA3 mb_n s_mb mb_x gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBA4 mb_x mgb_off gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBA3 mb_n s_mb mb_x gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBA4 mb_x mgb_off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XI10 mb_n mb_a vmax gnd drv_inv wn=5u wp=10u
 XI11 mb_a g_mb vmax gnd drv_inv wn=24u wp=48u
 
-* MOB only once the MGB gate is low: 11 pC for the back-to-back pair
+* MOB once MGB is sensed off: 11 pC for the back-to-back pair
 XMOA1 mob_n s_mob vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOA2 mob_n mgb_off vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOA3 mob_n s_mob mob_x gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOA4 mob_x mgb_off gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOA3 mob_n s_mob mob_x gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOA4 mob_x mgb_off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XI13 mob_n mob_a vmax gnd drv_inv wn=8u wp=16u
 XI14 mob_a g_mob vmax gnd drv_inv wn=48u wp=96u
 
@@ -118,7 +119,7 @@ XSO6 moi_on en_moi_s moi_x gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.
 XSO7 moi_x moi_off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
-XCw1 mgb_n 0 cparasitic c=3f
+XCw1 mgb_en 0 cparasitic c=3f
 XCw2 mb_n 0 cparasitic c=3f
 XCw3 mob_n 0 cparasitic c=3f
 XCw4 g_mi 0 cparasitic c=20f
@@ -128,6 +129,8 @@ XCw7 g_mb 0 cparasitic c=20f
 XCw8 g_mob 0 cparasitic c=30f
 XCw9 g_md 0 cparasitic c=5f
 XCw10 mgb_off 0 cparasitic c=3f
+XCw18 mb_on 0 cparasitic c=3f
+XCw19 mob_on 0 cparasitic c=3f
 XCw11 mi_on 0 cparasitic c=5f
 XCw12 moi_on 0 cparasitic c=5f
 XCw13 mi_off 0 cparasitic c=2f

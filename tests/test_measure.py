@@ -107,6 +107,79 @@ class LoadStepTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vmax_margin_v"], 1.8 - 1.03, delta=0.01)
 
 
+class TesTest(unittest.TestCase):
+    def packet(self, lxb_corners, lxa_corners=None, vmax=1.8):
+        """A 2.2 us MGB gate pulse from 1 us, an inductor current that rises to 5 mA and drains by
+        4 us, and the LX nodes drawn from (time in us, volts) corners on a 0.1 us grid."""
+        time, gate = ramp([(0, 0), (1, 0), (1.1, 1.8), (3.2, 1.8), (3.3, 0), (30, 0)])
+        _, current = ramp([(0, 0), (1, 0), (3.2, 5e-3), (4, 0), (30, 0)])
+        _, lxb = ramp(lxb_corners)
+        _, lxa = ramp(lxa_corners or [(0, 0.3), (30, 0.3)])
+        return {"time": time, "v(xdut.g_mgb)": gate, "i(v.xbrd.vl)": current,
+                "v(lxa)": lxa, "v(lxb)": lxb, "v(xdut.vmax)": [vmax] * len(time)}
+
+    def test_excursion_peak_and_stretch(self):
+        print("excursion of a triangle past its rail")
+        # 0.8 V peak at 5 us, more than 0.3 V out from 4.375 to 5.625 us
+        time, beyond = ramp([(0, -1), (4, 0), (5, 0.8), (6, 0), (10, -1)])
+        peak, seconds = measure.excursion(time, beyond, 0, 10 * US, 0.3)
+        self.assertAlmostEqual(peak, 0.8, places=6)
+        self.assertAlmostEqual(seconds, 1.25 * US, delta=0.01 * US)
+
+    def test_excursion_inside_the_rail_is_zero(self):
+        time, beyond = ramp([(0, -1), (5, -0.1), (10, -1)])
+        self.assertEqual(measure.excursion(time, beyond, 0, 10 * US, 0.3), (0.0, 0.0))
+
+    def test_excursion_takes_the_longest_stretch_in_both_orders(self):
+        # a high spike (0.63 us out) and a lower, longer hump (out from 1.3/1.5 us after its start
+        # to 0.2/1.5 us after its top ends), in either order
+        short = [(1, -1), (2, 0.9), (3, -1)]
+        long = [(5, -1), (6, 0.5), (8, 0.5), (9, -1)]
+        for corners in ([(0, -1)] + short + long + [(10, -1)],
+                        [(0, -1)] + [(t - 4, v) for t, v in long] + [(t + 5, v) for t, v in short] + [(10, -1)]):
+            time, beyond = ramp(corners)
+            peak, seconds = measure.excursion(time, beyond, 0, 10 * US, 0.3)
+            self.assertAlmostEqual(peak, 0.9, places=6)
+            self.assertAlmostEqual(seconds, (2 + 0.2 / 1.5 + 0.2 / 1.5) * US, delta=0.01 * US)
+
+    def test_excursion_open_at_the_end(self):
+        time, beyond = ramp([(0, -1), (8, -1), (9, 1), (10, 1)])
+        self.assertAlmostEqual(measure.excursion(time, beyond, 0, 10 * US, 0.3)[1], 1.35 * US, delta=0.01 * US)
+
+    def test_packet_over_and_under_keep_their_side(self):
+        print("LX excursions of a synthetic packet")
+        # LXB 0.5 V over vmax for 20 ns at 3.3 us, and 0.5 V under ground at 10 us for 0.1 us
+        lxb = [(0, 0), (3.2, 0), (3.3, 2.3), (3.4, 1.0), (9.9, 1.0), (10, -0.5), (10.1, -0.5), (10.2, 0), (30, 0)]
+        figures = measure.figures_tes(self.packet(lxb), {})
+        self.assertAlmostEqual(figures["lxb_over_v"], 0.5, places=3)
+        self.assertAlmostEqual(figures["lxb_under_v"], 0.5, places=3)
+        # over: 2.1 V reached at 3.2913 us, left at 3.3154 us on the way down
+        self.assertAlmostEqual(figures["lxb_over_ns"], 24.1, delta=1.0)
+        # under: -0.3 V from 9.9 + 1.3/1.5 * 0.1 us to 10.1 + 0.04 us
+        self.assertAlmostEqual(figures["lxb_under_ns"], 153.3, delta=1.0)
+        self.assertEqual((figures["lxa_over_v"], figures["lxa_under_v"]), (0.0, 0.0))
+        self.assertAlmostEqual(figures["tes_us"], 2.2, delta=0.01)
+
+    def test_packet_follows_vmax(self):
+        # the same LXB against vmax 2.0 V stays 0.3 V inside its upper rail
+        lxb = [(0, 0), (3.2, 0), (3.3, 2.3), (3.4, 1.0), (30, 1.0)]
+        figures = measure.figures_tes(self.packet(lxb, vmax=2.0), {})
+        self.assertAlmostEqual(figures["lxb_over_v"], 0.3, places=3)
+        self.assertEqual(figures["lxb_over_ns"], 0.0)
+
+    def test_packet_without_vmax_fails(self):
+        columns = self.packet([(0, 0), (30, 0)])
+        del columns["v(xdut.vmax)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.figures_tes(columns, {})
+
+    def test_packet_with_short_vector_fails(self):
+        columns = self.packet([(0, 0), (30, 0)])
+        columns["v(xdut.vmax)"] = columns["v(xdut.vmax)"][:-5]
+        with self.assertRaises(measure.MeasureError):
+            measure.figures_tes(columns, {})
+
+
 class FilesTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
