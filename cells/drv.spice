@@ -66,16 +66,17 @@ XI6 moi_b g_moi vmax gnd drv_inv wn=24u wp=48u
 XSG1 g_mgb mgb_off vmax gnd drv_inv wn=6u wp=1u
 * mb_on, mob_on: MB or MOB gate more than about an hv PMOS threshold below vmax; vmax is at
 * least VBAT and vO, so each reads on for longer than its switch conducts
-XSB1 g_mb mb_on vmax gnd drv_inv wn=0.5u wp=6u
-XSB2 g_mob mob_on vmax gnd drv_inv wn=0.5u wp=6u
+XSB1 g_mb mb_on vmax gnd drv_inv wn=1u wp=4u
+XSB2 g_mob mob_on vmax gnd drv_inv wn=1u wp=4u
 
-* MGB once MB and MOB are sensed off: NOR of s_mgb_n, mb_on and mob_on, 2.1 pC of gate
-XMGA1 mgb_p1 s_mgb_n vmax vmax sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMGA2 mgb_p2 mb_on mgb_p1 vmax sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMGA3 mgb_en mob_on mgb_p2 vmax sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* MGB once MB and MOB are sensed off: NOR of s_mgb_n, mob_on and mb_on, 2.1 pC of gate;
+* mb_on comes last in a buck packet, so its PMOS sits next to the output
+XMGA1 mgb_p1 s_mgb_n vmax vmax sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMGA2 mgb_p2 mob_on mgb_p1 vmax sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMGA3 mgb_en mb_on mgb_p2 vmax sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMGA4 mgb_en s_mgb_n gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA5 mgb_en mb_on gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMGA6 mgb_en mob_on gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGA5 mgb_en mob_on gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGA6 mgb_en mb_on gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XI8 mgb_en mgb_b vmax gnd drv_inv wn=4u wp=8u
 XI9 mgb_b g_mgb vmax gnd drv_inv wn=16u wp=32u
 
@@ -84,8 +85,9 @@ XMBA1 mb_n s_mb vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd
 XMBA2 mb_n mgb_off vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBA3 mb_n s_mb mb_x gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBA4 mb_x mgb_off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XI10 mb_n mb_a vmax gnd drv_inv wn=5u wp=10u
-XI11 mb_a g_mb vmax gnd drv_inv wn=24u wp=48u
+XI10 mb_n mb_a vmax gnd drv_inv wn=6u wp=14u
+* wide pull-up: MB lets go fast, so LXB falls less before MGB takes over
+XI11 mb_a g_mb vmax gnd drv_inv wn=24u wp=64u
 
 * MOB once MGB is sensed off: 11 pC for the back-to-back pair
 XMOA1 mob_n s_mob vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -20,11 +20,12 @@ XMB lxb g_mb vbat vmax sg13_hv_pmos w=1200u l=0.4u ng=120 as=231.0p ad=228.0p ps
 XMOB1 lxb g_mob mob_mid mob_mid sg13_hv_pmos w=2000u l=0.4u ng=200 as=383.0p ad=380.0p ps=2096.6u pd=2076.0u
 XMOB2 vout g_mob mob_mid mob_mid sg13_hv_pmos w=2000u l=0.4u ng=200 as=383.0p ad=380.0p ps=2096.6u pd=2076.0u
 
-* MD, damper across L: 2.7 kOhm rppd plus a transmission gate, near 0.6 sqrt(L/C) of lxb;
-* the PMOS half conducts where the LX nodes float up near vmax, out of the NMOS half's reach
+* MD, damper across L: 1.2 kOhm rppd plus a transmission gate. A drain cut with up to 1 mA left
+* then holds both LX nodes within 0.3 V of their rails, and at 0.3 sqrt(L/C) LX settles without
+* ringing. The PMOS half conducts where the LX nodes float up near vmax, out of the NMOS half's reach.
 XMD lxb g_md md_mid gnd sg13_hv_nmos w=8u l=0.45u as=2.7p ad=2.7p ps=16.7u pd=16.7u
 XMDP lxb g_md_n md_mid vmax sg13_hv_pmos w=16u l=0.4u as=5.4p ad=5.4p ps=32.7u pd=32.7u
-XRMD md_mid lxa gnd rppd w=1u l=10u b=0
+XRMD md_mid lxa gnd rppd w=1u l=4.5u b=0
 XMDI1 g_md_n g_md vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDI2 g_md_n g_md gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
