@@ -23,11 +23,13 @@ bench's 0.4 V conduction criterion, so no RC is needed.
 
 | blk_drv, schematic | tt | ss_cold | ss_cold, VOUTC 0.8 V | ff_hot |
 |---|---|---|---|---|
-| dead times before (ns) | 5.2-8.1 | | 7.2-10.5 | 4.1-7.0 |
+| dead times before (ns) | 5.2-8.1 | 7.2-10.5 | 7.2-10.5 | 4.1-7.0 |
 | dead times now (ns) | 0.80-1.82 | 1.30-2.51 | 1.30-2.43 | 0.53-1.58 |
-| MGB-to-MB turnaround before (ns) | 10.2 | | 17.3 | 8.7 |
+| MGB-to-MB turnaround before (ns) | 10.2 | 13.4 | 17.3 | 8.7 |
 | MGB-to-MB turnaround now (ns) | 4.1 | 5.6 | 8.0 | 3.4 |
 
-In the power-stage deck, LXB now stays within 0.33 V of its rails at tt and ff_hot (at most
-0.21 ns beyond 0.3 V). At ss_cold, where the drivers are slowest, LXB still dips to -0.77 V for
-0.8 ns at each MB-to-MGB handover of a buck packet.
+In tes (schematic), LXB now stays 0.10 V (tt), 0.24 V (tt, vS 0.5 V), 0.06 V (ss_cold) and 0.11 V
+(ff_hot) above vmax at most, against 0.51 to 0.61 V before. In the power-stage deck, LXB stays
+within 0.33 V of its rails at tt and ff_hot, at most 0.21 ns beyond 0.3 V. At ss_cold, where the
+drivers are slowest, LXB still dips to -0.77 V for 0.8 ns at each MB-to-MGB handover of a buck
+packet.
