@@ -28,10 +28,9 @@ bench's 0.4 V conduction criterion, so no RC is needed.
 | MGB-to-MB turnaround before (ns) | 10.2 | 13.4 | 17.3 | 8.7 |
 | MGB-to-MB turnaround now (ns) | 4.1 | 5.6 | 8.0 | 3.4 |
 
-In tes (schematic), LXB now stays 0.10 V (tt), 0.24 V (tt, vS 0.5 V), 0.06 V (ss_cold) and 0.11 V
-(ff_hot) above vmax at most, against 0.51 to 0.61 V before. The ss_cold figure comes from the raw
+In tes (schematic), LXB now rises at most 0.10 V (tt), 0.24 V (tt, vS 0.5 V), 0.06 V (ss_cold) and
+0.11 V (ff_hot) above vmax, against 0.52 to 0.61 V before. The ss_cold figure comes from the raw
 file of a run that ngspice stopped with 'timestep too small' at 433.7 us, 80 us after the packet,
-at the re-arm delay's trip. In the power-stage deck, LXB stays
-within 0.33 V of its rails at tt and ff_hot, at most 0.21 ns beyond 0.3 V. At ss_cold, where the
-drivers are slowest, LXB still dips to -0.77 V for 0.8 ns at each MB-to-MGB handover of a buck
-packet.
+at the re-arm delay's trip. In the power-stage deck, LXB stays within 0.33 V of its rails at tt
+and ff_hot, at most 0.21 ns beyond 0.3 V. At ss_cold, where the drivers are slowest, LXB still
+dips to -0.77 V for 0.8 ns at each MB-to-MGB handover of a buck packet.
