@@ -26,11 +26,14 @@ XP2b p2d ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1
 XP2s u done p2d voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * run low pulls u high at once: done falls within a gate delay
 XPr u run voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCw2 u gnd cparasitic c=3f
+* u and done at what a drawn cell carries: the logic resets this cell within nanoseconds of its
+* trip, and a trip on nodes of a few fF left ngspice no step in which to resolve it
+XCw2 u gnd cparasitic c=15f
 
 * output: one stdcell input
 XMdn done u gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdp done u voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCw3 done gnd cparasitic c=2f
+XCw3 done gnd cparasitic c=10f
+XCw5 rb gnd cparasitic c=5f
 XCw4 ib gnd cparasitic c=5f
 .ends dly_hold
