@@ -1,4 +1,4 @@
-* blk_hcmp_n: hcmp_n trips, hysteresis, currents, load-dump and burst delays, power-down, start-up; prints trip_rise_mv trip_fall_mv hys_mv i_tot_na tp_ld_us tp_burst_ns i_pd_na cpu_s and more
+* blk_hcmp_n: hcmp_n trips, hysteresis, currents, CP_O lag, load-dump and burst delays, power-down, start-up; prints trip_rise_mv trip_fall_mv hys_mv i_tot_na cpo_lag_50_mv tp_ld_us tp_burst_ns i_pd_na cpu_s and more
 * vinp is vO behind 100 Ohm, vinn the reference behind 10 kOhm, ib an ideal current source
 * standing in for the bias block; out drives one sg13g2_inv_1 on its own VOUTC source so that
 * the load's leakage is not counted. i_* figures are the cell's current from vmax and VOUTC.
@@ -63,6 +63,27 @@ let i_cpo_na=((ihi gt ilo)*ihi+(ihi le ilo)*ilo)*1e9
 echo "hys_cpo_mv = $&hys_cpo_mv"
 echo "ctr_cpo_mv = $&ctr_cpo_mv"
 echo "i_cpo_na = $&i_cpo_na"
+set s_vr_cpo=$&vr
+* --- CP_O rising trip on faster rises of vO (50 and 5 mV/ms from 20 mV below vinn); the lag
+* is read against the rising trip of the 1 mV/ms ramp above
+alterparam va=0.985
+alterparam vb=1.025
+alterparam r1=50
+alterparam th=0.1m
+reset
+tran 1u 1.1m
+let vd=v(vinp)-v(vinn)
+meas tran vr50 find vd when v(out)=0.5 rise=1 td=0.1m
+set s_vr50=$&vr50
+alterparam r1=5
+reset
+tran 2u 8.2m
+let vd=v(vinp)-v(vinn)
+meas tran vr5 find vd when v(out)=0.5 rise=1 td=0.1m
+let cpo_lag_50_mv=($s_vr50 - $s_vr_cpo)*1000
+let cpo_lag_5_mv=(vr5 - $s_vr_cpo)*1000
+echo "cpo_lag_50_mv = $&cpo_lag_50_mv"
+echo "cpo_lag_5_mv = $&cpo_lag_5_mv"
 * --- CP_LD in battery assist: ib 250 nA, ramps +-20 mV at 10 mV/ms
 alterparam vrefv=0.98
 alterparam va=1.0
@@ -74,7 +95,9 @@ alterparam th=0.2m
 alterparam ibv=250n
 alterparam ib0=250n
 reset
-tran 0.5u 8.4m
+* steps of at most 0.2 us: with 0.5 us the slow latch flip at this bias stopped the extracted
+* netlist at tt with 'timestep too small'
+tran 0.2u 8.4m
 let vd=v(vinp)-v(vinn)
 let itot=-(i(Vmax)+i(Vc))
 meas tran vf find vd when v(out)=0.5 fall=1 td=0.2m

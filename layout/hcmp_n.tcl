@@ -178,34 +178,39 @@ proc strap {kind x1 x2 y} {
 set activ_gap 0.6
 set rows {
     PA {pmos s n vmax 0 {
+        XMr1 4    1   vmax r1 r1
+        XMr2 4    1   r1 vc vc
+        XMc2 1    1   tail vc d2
+        XMc1 1    1   d1 vc tail
         XD5  2.5  1   vmax vmax vmax
         XM4  2.5  1   vmax d2 d2
         XM3  2.5  1   d1 d1 vmax
-        XM7  3.45 1   vmax d1 d2
-        XM6  3.45 1   d1 d2 vmax
-        XD6  3.45 1   vmax vmax vmax
-        XM8  6    0.4 o2 d1 vmax
-        XM9  4    0.4 vmax d2 o1}}
-    PB {pmos s n voutc 22 {
+        XM7  3.9  1   vmax d1 d2
+        XM6  3.9  1   d1 d2 vmax
+        XD6  3.9  1   vmax vmax vmax
+        XM8  3.5  0.4 o2 d1 vmax
+        XM9  3.5  0.4 vmax d2 o1}}
+    PB {pmos s n voutc 34 {
         XMp1 1    0.4 voutc pd nx
         XMp2 1    0.4 nx o1 out}}
-    N1 {nmos n s gnd 0 {
-        XD1  5    3    gnd gnd gnd
-        XM1a 5    3    d1 vinp tail
-        XM2a 5    3    tail vinn d2
-        XM2b 5    3    d2 vinn tail
-        XM1b 5    3    tail vinp d1
-        XD2  5    3    gnd gnd gnd
+    N1 {nmos n s gnd 7.0 {
+        XD1  10   1.5  gnd gnd gnd
+        XM1a 10   1.5  d1 vinp tail
+        XM2a 10   1.5  tail vinn d2
+        XM2b 10   1.5  d2 vinn tail
+        XM1b 10   1.5  tail vinp d1
+        XD2  10   1.5  gnd gnd gnd
         XMla 1    0.45 o1 o2 ls
         XMlb 1    0.45 ls o1 o2
         XMn1 0.5  0.45 gnd o1 out
         XMn2 0.5  0.45 out pd gnd}}
     N2 {nmos n s gnd 0 {
-        XMlim 3   4    ls ib gnd
-        XMt   2   4    gnd ib tail
+        XMlim 4   4    ls ib gnd
+        XMt   1.75 4   gnd ib tail
         XMb   2   4    ib ib gnd
         XMss  1.2 4    gnd ib s
         XMbn  12  0.8  tail ib s
+        XMrs  0.5 8    vc ib gnd
         XMbpd 0.5 0.45 ib pd gnd
         XMspd 0.5 0.45 gnd pd s}}
 }
@@ -214,8 +219,8 @@ set rows {
 # and N2. Empty slots and the static pd keep d1, d2, o1 and o2 apart, because they swing against
 # each other and their coupling would count twice.
 set channel_nets {
-    C1 {d1 - d2 - o2 pd o1 out nx vinp vinn}
-    C2 {tail ls ib s pd}
+    C1 {d1 - d2 - o2 pd o1 nx out vinp vinn tail vc r1}
+    C2 {tail ls ib s pd vc}
 }
 
 # widest device of a row
@@ -299,8 +304,10 @@ foreach name [lsort [array names devs]] {
     }
 }
 
-# join pd of the NOR to the power-down switches in N2
+# join pd of the NOR to the power-down switches in N2, and the clamps' tail and vc
 riser pd [expr {[dict get $devs(XMbpd) x] - 1.0}] C1 C2
+riser tail [expr {[dict get $devs(XMbn) xl] - 0.6}] C1 C2
+riser vc [expr {[dict get $devs(XMrs) xr] + 0.8}] C1 C2
 
 # stop where Metal2 stubs of two nets come closer than the rule
 foreach a $stubs {

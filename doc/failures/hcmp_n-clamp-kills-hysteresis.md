@@ -11,3 +11,6 @@ hysteresis lets the node swing 0.3 V again and saves nothing.
 
 ## Fix
 Clamp removed; the off node swings to vmax and the speed comes from the dv/dt boost.
+A later clamp, held about 4 nUT above the diode level by a two-diode reference and with its
+current returned into the tail, keeps the hysteresis once the cross-coupled ratio is raised
+(hcmp_n-burst-slow-ramp.md, hcmp_n-clamp-trip-shift.md).
