@@ -3,17 +3,21 @@
 * sink standing in for the bias block; out drives one sg13g2_inv_1 on its own VOUTC source so
 * that the load's leakage is not counted. i_* figures are the cell's whole current from VOUTC,
 * the 1 nA through its bias diode included.
+* The cell runs on VOUTC, not on the battery, so each corner maps its battery voltage onto
+* VOUTC's own range: 0.8 V at ss_cold (the lowest, a wake from power-down), 0.975 V at tt and
+* 1.15 V at ff_hot (the highest). pd swings to VOUTC.
 * stimulus: vinp holds vn+da for th, ramps to vn+db in tr1, holds th, ramps to kc*vn+dc in tr2
 .param vn={0.59*vs}
+.param voutcv={0.8+(vdd-1.6)*0.875}
 .param da=-0.025 db=0.015 kc=1 dc=-0.025 tr1=13.333m tr2=13.333m th=0.1m ibv=1n ib0=1n tib=1 tpd=1
-Vc voutc 0 1.0
-Vcl vcl 0 1.0
+Vc voutc 0 {voutcv}
+Vcl vcl 0 {voutcv}
 Vref vref 0 {vn}
 Rref vref vinn 10k
 Vin vsrc 0 pwl(0 {vn+da} {th} {vn+da} {th+tr1} {vn+db} {2*th+tr1} {vn+db} {2*th+tr1+tr2} {kc*vn+dc})
 Rin vsrc vinp 1k
 Iib ib 0 pwl(0 {ib0} {tib} {ib0} {tib+1u} {ibv})
-Vpd pd 0 pwl(0 0 {tpd} 0 {tpd+10n} 1.0)
+Vpd pd 0 pwl(0 0 {tpd} 0 {tpd+10n} {voutcv})
 XU vinp vinn out ib voutc 0 pd hcmp_p
 XL y out vcl 0 sg13g2_inv_1
 .save v(vinp) v(vinn) v(out) i(Vc)
