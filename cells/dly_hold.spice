@@ -1,5 +1,5 @@
 * dly_hold: battery-assist hold time, C/ib ramp from a mirror of ib
-.subckt dly_hold run done ib voutc gnd
+.subckt dly_hold run done ib voutc gnd side=33.7u
 
 * ib diode: the bias block sinks 20 nA out of ib; W/L 0.5/4, VSG about 0.36 V
 XPd ib ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -8,10 +8,11 @@ XPd ib ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XMrbn rb run gnd gnd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMrbp rb run voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ramp: 1:1 copy of ib into 1.71 pF while run is high, t = C Vtrip / ib = 50 us
+* ramp: 1:1 copy of ib into the MIM while run is high, t = C Vtrip / ib: 1.71 pF (side 33.7 um)
+* and 50 us at 20 nA
 XP1 p1d ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP1s vx rb p1d voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XC1 vx gnd cap_cmim w=33.7u l=33.7u
+XC1 vx gnd cap_cmim w={side} l={side}
 * reset: 1.71 pF from 1 V in about 100 ns; with ib at 0 its off-leakage outweighs
 * XP1's, so vx stays within a few mV of gnd however long run stays high
 XMr vx rb gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -11,9 +11,10 @@ XCPO VOUTC VREFO co ib_co vmax VOUTC GND PD hcmp_n
 XCPLD VOUTC VREFLD cld ib_ld vmax VOUTC GND PD hcmp_n
 XCPMPP VIN VMPP cmpp ib_mpp VOUTC GND PD hcmp_p
 
-* delays: tES, tEB, assist hold, and the re-arm wait, longer than CP_MPP's response
+* delays: tES, tEB, assist hold, and the re-arm wait; the re-arm's 4.3 pF MIM gives 2.5 times the hold,
+* so that it outlasts CP_MPP's fall after a packet (up to 63 us at ss_cold, vS 0.15 V)
 XES es_start es_done VOUTC GND dly_es
-XRA ra_start ra_done ib_ra VOUTC GND dly_hold
+XRA ra_start ra_done ib_ra VOUTC GND dly_hold side=53.3u
 XEB eb_start eb_done VBATC VOUTC GND dly_eb
 XHOLD hold_run hold_done ib_hold VOUTC GND dly_hold
 
