@@ -7,11 +7,12 @@ PYTHON ?= python3
 BENCH ?= load_step
 CORNER ?= tt
 CONFIG ?= signoff/slcr.toml
+JOBS ?= 2
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := hcmp_p hcmp_n
 
-.PHONY: all layout layout-plots sim signoff test check demo clean
+.PHONY: all layout layout-plots sim signoff test check demo crossings clean
 
 all: build/rtl/ctl.spice layout
 
@@ -71,6 +72,11 @@ demo: all
 	-signoff sim $(CONFIG) load_step --corner tt
 	@test -x build/venv/bin/python || ($(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib)
 	build/venv/bin/python doc/plot_load_step.py build/signoff/slcr.sim.load_step/spec/load_step/tt/load_step.raw doc/plots/load_step_tt.png
+
+# every block bench, wake and load_step at the four corner crossings, outside CI: hours of CPU.
+# JOBS runs at a time; doc/crossings.rst is written from them, failures too
+crossings: all
+	$(PYTHON) crossings/run.py -j $(JOBS)
 
 clean:
 	rm -rf build spec
