@@ -31,7 +31,7 @@ GUARD_EXTRA_S = 600
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)")
-GARBLED_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:nan|inf(?:inity)?)|failed)\s*$", re.IGNORECASE)
+GARBLED_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:nan|inf(?:inity)?)|failed)(?=\s|$)", re.IGNORECASE)
 MAX_PROBLEMS = 6
 
 
@@ -45,7 +45,6 @@ class Row:
     stretch: bool
     corners: list | None
     at: dict
-    source: str
 
 
 @dataclasses.dataclass
@@ -156,7 +155,7 @@ def load_rows(paths):
             at = {key: value if isinstance(value, list) else [value] for key, value in spec.get("at", {}).items()}
             rows.append(Row(name=spec["name"], figure=spec["figure"], low=spec.get("min"), high=spec.get("max"),
                             unit=spec.get("unit", ""), stretch=bool(spec.get("stretch", False)),
-                            corners=spec.get("corners"), at=at, source=os.path.basename(path)))
+                            corners=spec.get("corners"), at=at))
     return rows
 
 
@@ -336,6 +335,19 @@ def cell_text(run, name, rows):
     return ", ".join(parts)
 
 
+def groups(runs):
+    """(bench, parameter set, runs) in the order of the configuration."""
+    found = []
+    for bench in dict.fromkeys(run.bench for run in runs):
+        for at in dict.fromkeys(tuple(run.at.items()) for run in runs if run.bench == bench):
+            found.append((bench, at, [run for run in runs if run.bench == bench and tuple(run.at.items()) == at]))
+    return found
+
+
+def and_list(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def list_table(header, body, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -353,7 +365,7 @@ def netlist_sentence(config):
     own = [name for name in config.get("library", {}).get("cells", []) if name not in drawn]
     sentences = []
     if drawn:
-        sentences.append(f"The figures come from the extracted layouts of {', '.join(drawn)} and from the "
+        sentences.append(f"The figures come from the extracted layouts of {and_list(drawn)} and from the "
                          f"schematics of every other block ({', '.join(own)}), with their estimated wire loads.")
     else:
         sentences.append("The figures come from the schematics of every block, with their estimated wire loads.")
@@ -410,40 +422,40 @@ def write_record(config, config_path, runs, rows, version=""):
               "that use the figure (from signoff/). A figure outside a row's limit is printed in bold and marked "
               "``out``. One that misses only a stretch row is marked ``stretch``. The worst column holds the "
               "figure nearest to or furthest beyond its limits over the crossings.", ""]
-    for bench in dict.fromkeys(run.bench for run in runs):
-        for at in dict.fromkeys(tuple(run.at.items()) for run in runs if run.bench == bench):
-            group = [run for run in runs if run.bench == bench and tuple(run.at.items()) == at]
-            title = bench + "".join(f", {key} = {value}" for key, value in at)
-            lines += [title, "~" * len(title), ""]
-            names = list(dict.fromkeys(name for run in group for name in run.figures))
-            for row in rows:
-                prefix, _, name = row.figure.partition(".")
-                if prefix == bench and name not in names:
-                    names.append(name)
-            if not names:
-                lines += ["No figures.", ""]
-            else:
-                body = []
-                for name in names:
-                    figure_rows = [row for row in rows if row.figure == f"{bench}.{name}"]
-                    judged = []
-                    for run in group:
-                        binding = [row for row in figure_rows if not row.stretch and applies(row, run.corner, run.params)]
-                        judged += [(value, binding) for value in run.figures.get(name, [])]
-                    found = worst(judged)
-                    body.append([name, "; ".join(limit_text(row) for row in figure_rows)]
-                                + [cell_text(run, name, figure_rows) for run in group]
-                                + ["" if found is None else f"{found:.5g}"])
-                lines += list_table(["figure", "limits"] + [run.corner for run in group] + ["worst"], body)
+    for bench, at, group in groups(runs):
+        if not any(run.made for run in group):
+            continue
+        title = bench + "".join(f", {key} = {value}" for key, value in at)
+        lines += [title, "~" * len(title), ""]
+        names = list(dict.fromkeys(name for run in group for name in run.figures if name != "cpu_s"))
+        for row in rows:
+            prefix, _, name = row.figure.partition(".")
+            if prefix == bench and name not in names:
+                names.append(name)
+        if not names:
+            lines += ["No figures.", ""]
+        else:
             body = []
-            for run in group:
-                cpu = run.figures.get("cpu_s")
-                body.append([run.corner,
-                             "not run" if not run.made else (f"{cpu[-1]:.1f}" if cpu else "missing"),
-                             "" if run.wall_s is None else f"{run.wall_s:.0f}",
-                             run.conditions, run.netlists, f"``{' '.join(run.command)}``"])
-            lines += list_table(["crossing", "cpu_s", "wall s", "as ngspice read it", "netlists", "command"], body,
-                                widths=[12, 8, 8, 20, 20, 32])
+            for name in names:
+                figure_rows = [row for row in rows if row.figure == f"{bench}.{name}"]
+                judged = []
+                for run in group:
+                    binding = [row for row in figure_rows if not row.stretch and applies(row, run.corner, run.params)]
+                    judged += [(value, binding) for value in run.figures.get(name, [])]
+                found = worst(judged)
+                body.append([name, "; ".join(limit_text(row) for row in figure_rows)]
+                            + [cell_text(run, name, figure_rows) for run in group]
+                            + ["" if found is None else f"{found:.5g}"])
+            lines += list_table(["figure", "limits"] + [run.corner for run in group] + ["worst"], body)
+        body = []
+        for run in group:
+            cpu = run.figures.get("cpu_s")
+            body.append([run.corner,
+                         "not run" if not run.made else (f"{cpu[-1]:.1f}" if cpu else "missing"),
+                         "" if run.wall_s is None else f"{run.wall_s:.0f}",
+                         run.conditions, run.netlists, f"``{' '.join(run.command)}``"])
+        lines += list_table(["crossing", "cpu_s", "wall s", "as ngspice read it", "netlists", "command"], body,
+                            widths=[12, 8, 8, 20, 20, 32])
 
     lines += ["What failed", "-----------", ""]
     failed = [(run, item) for run in made for item in run.problems + run.misses]
@@ -457,10 +469,13 @@ def write_record(config, config_path, runs, rows, version=""):
         lines += ["Stretch rows gate nothing. These figures missed one:", ""]
         lines += [f"- {run.bench} at {run.label}: {item}" for run, item in stretch]
         lines.append("")
-    missing = [run for run in runs if not run.made]
+    missing = [(bench, at, [run for run in group if not run.made]) for bench, at, group in groups(runs)]
+    missing = [(bench, at, group) for bench, at, group in missing if group]
     if missing:
         lines += ["Not run", "-------", ""]
-        lines += [f"- {run.bench} at {run.label}" for run in missing]
+        for bench, at, group in missing:
+            title = bench + "".join(f", {key} = {value}" for key, value in at)
+            lines.append(f"- {title} at {', '.join(run.corner for run in group)}")
         lines.append("")
     return "\n".join(lines)
 

@@ -285,15 +285,24 @@ class RecordTest(unittest.TestCase):
         made = case_run(figures={"tes_us": [3.5], "trip_fall_mv": [-1], "t_window_us": [10], "cpu_s": [57.76]}, at={})
         crossings.judge(made, self.rows)
         runs = [made] + [case_run(corner, made=False, at={}) for corner in CORNERS[1:]]
+        for corner in CORNERS:
+            other = case_run(corner, made=False, at={})
+            other.bench = "blk_other"
+            runs.append(other)
         text = crossings.write_record(self.config, "crossings/case.toml", runs, self.rows, "abc1234")
         lines = text.splitlines()
         self.assertIn("crossings/run.py", lines[0])
-        self.assertIn("This record is partial: it holds 1 of the 4 runs", text)
+        self.assertIn("This record is partial: it holds 1 of the 8 runs", text)
         self.assertIn("     - **3.5** out", lines)
         self.assertIn("     - not run", lines)
         self.assertIn("     - 57.8", lines)
         self.assertIn("- blk_case at ss_cold_vb_high: tes_us = 3.5 outside case_tes, 1.4 to 3.2 us", lines)
-        self.assertIn("- blk_case at ff_rc_slow", lines)
+        self.assertIn("- blk_case at ff_hot_vb_low, ss_rc_fast, ff_rc_slow", lines)
+        self.assertIn("- blk_other at ss_cold_vb_high, ff_hot_vb_low, ss_rc_fast, ff_rc_slow", lines)
+        # a bench with no run gets no table
+        self.assertNotIn("blk_other", lines)
+        # cpu_s sits in the table of runs, not among the figures
+        self.assertEqual(lines.count("   * - cpu_s"), 0)
         self.assertIn("extracted layouts of hcmp_n", text)
         self.assertIn("``abc1234``", text)
 
