@@ -2,8 +2,6 @@
 .include ../cells/slcr.spice
 .include board.spice
 
-.param t_hold=60u t_after=20u
-
 XDUT VIN LXA LXB VOUT VBAT VOUTC VBATC 0 PD VREFO VREFLD VMPP slcr
 XBRD VIN LXA LXB VOUT VBAT VOUTC VBATC PD VREFO VREFLD VMPP 0 board vdd={vdd} vs={vs} pd_until=20u
 
@@ -26,21 +24,36 @@ stop when v(xdut.bias_ok) > 0.5
 run
 let t_ok = time[length(time)-1]
 
-* 1 mA with 100 ns edges from 5 us after bias_ok, for t_hold
+* 1 mA with a 100 ns edge from 5 us after bias_ok
 let t_step = t_ok + 5u
-let t_fall = t_step + $&t_hold
 let t_step_end = t_step + 100n
-let t_fall_end = t_fall + 100n
-alter @iload[pwl] = [ 0 20n $&t_step 20n $&t_step_end 1m $&t_fall 1m $&t_fall_end 20n 1 20n ]
+alter @iload[pwl] = [ 0 20n $&t_step 20n $&t_step_end 1m 1 1m ]
 delete all
-stop when time > $&t_fall
+stop when time > $&t_step
 resume
 
-* after the falling step: run until assist has ended, then t_after more
+* held for five load-dump cycles: five falls of CP_LD and the assist packets after each
+let cycle = 0
+while cycle < 5
+  delete all
+  stop when v(xdut.cld) < 0.5
+  resume
+  delete all
+  stop when v(xdut.cld) > 0.5
+  resume
+  let cycle = cycle + 1
+end
+
+* back to 20 nA with a 100 ns edge
+let t_fall = time[length(time)-1]
+let t_fall_end = t_fall + 100n
+alter @iload[pwl] = [ 0 20n $&t_step 20n $&t_step_end 1m $&t_fall 1m $&t_fall_end 20n 1 20n ]
+
+* after the falling step: run until assist has ended, then 20 us more
 delete all
 stop when v(xdut.burst) < 0.5
 resume
-let t_quiet = time[length(time)-1] + $&t_after
+let t_quiet = time[length(time)-1] + 20u
 delete all
 stop when time > $&t_quiet
 resume

@@ -227,6 +227,9 @@ def figures_load_step(columns, values):
     vmax = vector(columns, "v(xdut.vmax)")
     margin = [a - b for a, b in zip(vmax, vout)]
     figures["vmax_margin_v"] = minimum(time, margin, t_step, t_end)[1]
+
+    # simulator cost of the burst
+    figures["burst_points_per_us"] = len(window(time, vout, t_step, t_fall)) / (1e6 * (t_fall - t_step))
     return figures
 
 

@@ -23,16 +23,17 @@ Iset_vin 0 VIN pwl(0 0 1 0)
 + v(XDUT.g_mgb) v(XDUT.zc) v(xbrd.teg) v(VREFLD)
 
 .control
-* placing ramps on CO (50 and 12.5 mV/ms up, 200 and 20 mV/ms down) and on CIN (200 mV/ms)
+* placing ramps on CO (200, 50 and 12.5 mV/ms up; 200 and 20 mV/ms down) and on CIN (200 mV/ms)
 let i_vo = 110n*50
 let i_vo_slow = i_vo/4
-let i_dn = -i_vo
+let i_up_fast = 4*i_vo
 let i_dn_fast = -4*i_vo
 let i_dn_slow = -i_vo/2.5
 let i_vin = 75n*200
 
-* finder run: CP_O's rising trip of this sample, from ramps of vO at 50 and 12.5 mV/ms; its lag
-* grows with the rate, and the straight line through the two gives the trip at zero rate
+* this sample's CP_O rising trip, from ramps of vO at 50 and 12.5 mV/ms: its lag grows with the rate,
+* and the straight line through the two gives the trip at zero rate; the slow ramp starts 12 mV
+* under the fast one's trip, from below CP_O's falling trip
 stop when v(xdut.bias_ok) > 0.5
 run
 let t_now = time[length(time)-1]
@@ -44,13 +45,20 @@ resume
 let v_fast = v(vout)[length(time)-1]
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
-alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_vo $&t_on $&i_dn 1 $&i_dn ]
+alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_vo $&t_on $&i_dn_fast 1 $&i_dn_fast ]
 delete all
 stop when v(xdut.co) < 0.5
 resume
+let v_go = v_fast - 12m
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
-alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn $&t_on $&i_vo_slow 1 $&i_vo_slow ]
+alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_up_fast 1 $&i_up_fast ]
+delete all
+stop when v(vout) > $&v_go
+resume
+let t_now = time[length(time)-1]
+let t_on = t_now + 1n
+alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_up_fast $&t_on $&i_vo_slow 1 $&i_vo_slow ]
 delete all
 stop when v(xdut.co) > 0.5
 resume
@@ -59,21 +67,21 @@ let trip_co_v = (4*v_slow - v_fast)/3
 echo "trip_co_fast_v = $&v_fast"
 echo "trip_co_slow_v = $&v_slow"
 echo "trip_co_v = $&trip_co_v"
-* the placing level survives the reset as a variable
-let v_place = trip_co_v - 1.5m
-set v_place = "$&v_place"
 
-* main run, same sample: vO up to 1.5 mV under that trip; then vIN up at 200 mV/ms until CP_MPP fires,
-* and the regulator alone until its packet has landed
-reset
-delete all
-stop when v(xdut.bias_ok) > 0.5
-run
+* vO down under CP_O's falling trip and up again to 1.5 mV under its rising trip; then vIN up at
+* 200 mV/ms until CP_MPP fires, and the regulator alone until its packet has landed
+let v_go = trip_co_v - 1.5m
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
-alter @iset_vo[pwl] = [ 0 0 $&t_now 0 $&t_on $&i_vo 1 $&i_vo ]
+alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_vo_slow $&t_on $&i_dn_fast 1 $&i_dn_fast ]
 delete all
-stop when v(vout) > $v_place
+stop when v(xdut.co) < 0.5
+resume
+let t_now = time[length(time)-1]
+let t_on = t_now + 1n
+alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_vo 1 $&i_vo ]
+delete all
+stop when v(vout) > $&v_go
 resume
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
