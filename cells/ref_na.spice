@@ -145,36 +145,4 @@ XPLSe rearmh rearmb_h vmax vmax sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=
 XPLSf rearmb_h rearmh vmax vmax sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNLSe rearmh rearmb_l gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNLSf rearmb_h rearm_l gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads
-XCw1 pbias gnd cparasitic c=10f
-XCw2 nb gnd cparasitic c=10f
-XCw3 vgr gnd cparasitic c=5f
-XCw4 x gnd cparasitic c=5f
-XCw5 pld gnd cparasitic c=5f
-XCw6 nhd gnd cparasitic c=3f
-XCw7 sn gnd cparasitic c=3f
-XCw8 ramp gnd cparasitic c=3f
-XCw9 cmp gnd cparasitic c=3f
-XCw10 ok1 gnd cparasitic c=2f
-XCw11 okb gnd cparasitic c=2f
-XCw12 okn gnd cparasitic c=2f
-XCw13 enh gnd cparasitic c=3f
-XCw14 pdh gnd cparasitic c=3f
-XCw15 bursth gnd cparasitic c=3f
-XCw16 burstb_h gnd cparasitic c=3f
-XCw17 pd_l gnd cparasitic c=2f
-XCw18 pdb_l gnd cparasitic c=2f
-XCw19 burst_l gnd cparasitic c=3f
-XCw20 burstb_l gnd cparasitic c=2f
-XCw21 ldsw gnd cparasitic c=2f
-XCw22 hsw gnd cparasitic c=2f
-XCw23 ka gnd cparasitic c=1f
-XCw24 kb gnd cparasitic c=1f
-XCw25 nrd gnd cparasitic c=3f
-XCw26 rsw gnd cparasitic c=2f
-XCw27 rearmh gnd cparasitic c=3f
-XCw28 rearmb_h gnd cparasitic c=3f
-XCw29 rearm_l gnd cparasitic c=3f
-XCw30 rearmb_l gnd cparasitic c=2f
 .ends ref_na
