@@ -9,7 +9,7 @@ CORNER ?= tt
 CONFIG ?= signoff/slcr.toml
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := hcmp_p hcmp_n
+LAYOUT_CELLS := hcmp_p hcmp_n ref_na
 
 .PHONY: all layout layout-plots sim signoff test check demo clean
 
