@@ -7,12 +7,13 @@ estimated wire loads (blk_ref_na at tt): dip_co_pct -8.6 % (-4.7 %), dip_ld_pct 
 took 22.3 us for the ib_ld step at ss_cold (0.56 us).
 
 ## Cause
-pbias ran through five of the seven channels to Cpb under the bands and to PPB, PCM and NKa
-in the outer bands, with 44 fF to nets other than vmax against 11 fF to vmax. During a vmax
-dip pbias lagged and every tap lost VSG. With only those couplings deleted from the extracted
-netlist, dip_co_pct was -1.4 %. At the burst edge ldsw falls by 1 V. Its stubs crossed the NLB
-gates and its track ran beside nb (9.7 fF), so nb fell 23 mV and took about 100 us to recover
-at a few nA.
+pbias ran through five of the seven channels, to Cpb under the bands and to PPB, PCM and NKa
+in the outer bands, with 49 fF to nets other than vmax against 15 fF to vmax. During a vmax
+dip pbias lagged and every tap lost VSG. In a later drawing pbias still had 44 fF to other
+nets and 11 fF to vmax; with only those 44 fF deleted from the extracted netlist, dip_co_pct
+was -1.4 % instead of -10.2 %. At the burst edge ldsw falls by 1 V. Its stubs crossed the NLB
+gates and its track ran beside nb (9.7 fF), so nb fell 23 mV and, held by a few nA, had not
+recovered 100 us later.
 
 ## Fix
 Cpb, Cnb and Cff sit in a capacitor segment beside the mirror array, PPB and PCM next to the
