@@ -10,7 +10,7 @@ CONFIG ?= signoff/slcr.toml
 JOBS ?= 2
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := hcmp_p hcmp_n
+LAYOUT_CELLS := hcmp_p hcmp_n ref_na
 
 .PHONY: all layout layout-plots sim signoff test check demo crossings clean
 
