@@ -11,11 +11,11 @@ XP2_4 nb pbias x x sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * moderate-inversion pair: P3 in triode across the ptat voltage, P4 its diode on the same gate
 * the current settles where P3 and P4 leave weak inversion, I ~ mu*Cox*UT^2: 1.2 nA for S3/S4 = 14/5
-* W = 0.3 um and 10 um segments give the squares at the least gate area, which sets the start-up time
+* W = 0.3 um gives the squares at the least gate area, which sets the start-up time
 * P3 and P4 are one long channel each: segments of one gate in one well are the same channel, and
 * a stack of separate devices left floating nodes that the start-up kick pulled 0.4 V below ground
-XP3 x vgr vmax vmax sg13_hv_pmos w=0.3u l=50u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 5 segments of 10 um, drawn as 5
-XP4 vgr vgr vmax vmax sg13_hv_pmos w=0.3u l=140u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 14 segments, drawn as 14
+XP3 x vgr vmax vmax sg13_hv_pmos w=0.3u l=50u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drawn straight: the kit allows no bent gate
+XP4 vgr vgr vmax vmax sg13_hv_pmos w=0.3u l=140u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drawn straight
 
 * core mirror
 * 20 um2 each: 4.5 % sigma per device in weak inversion; the loop multiplies a ratio error by about 2
@@ -86,9 +86,9 @@ XPSP sn enh vmax vmax sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd
 XPSL sn vmax vmax vmax sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNSN sn nb gnd gnd sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 5x the density of NB: trips well below the bias
 XNKa pbias sn ka gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNSLa ka enh gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 8 segments: a few hundred nA at most
+XNSLa ka enh gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drawn straight; a few hundred nA at most
 XNKb vgr sn kb gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNSLb kb enh gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 8 segments
+XNSLb kb enh gnd gnd sg13_hv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drawn straight
 
 * power-down clamps
 XPPB pbias enh vmax vmax sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -14,4 +14,5 @@ turns on in turn, and each jump is a fast edge on a node with almost no capacita
 P3, P4 and the two start-up current limiters (NSLa, NSLb) are one long device each (0.3/50, 0.3/140,
 0.3/80 um): segments of one gate in one well are the same channel. blk_ref_na at tt gives the same
 currents within 3 % (ib_co 1.007 nA against 0.975 nA) and start-up (22.6 us against 22.0 us to 90 %).
-The drawn cell will still be segmented; its extraction will show whether the nodes matter there.
+The drawn cell keeps them as single straight channels (layout/ref_na.tcl): the kit allows no bent
+gate, and segments would be series devices again.
