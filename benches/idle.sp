@@ -3,7 +3,9 @@
 .include board.spice
 
 XDUT VIN LXA LXB VOUT VBAT VOUTC VBATC 0 PD VREFO VREFLD VMPP slcr
-XBRD VIN LXA LXB VOUT VBAT VOUTC VBATC PD VREFO VREFLD VMPP 0 board vdd={vdd} vs={vs} pd_until=20u pd_again=1
+* power-down at 8.5 ms, at least 2 ms after the second packet's re-arm wait; a breakpoint of its own,
+* since a power-down edge set during the run is taken in one step and that step does not converge
+XBRD VIN LXA LXB VOUT VBAT VOUTC VBATC PD VREFO VREFLD VMPP 0 board vdd={vdd} vs={vs} pd_until=20u pd_again=8.5m
 Iload VOUT 0 20n
 
 * bench current that recharges CIN between packets; zero for the last 2 mV before VMPP
@@ -16,18 +18,20 @@ Iset_vin 0 VIN pwl(0 0 1 0)
 * for at most 0.1 pA a node
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13 klu
 * steps of at most 1 us: longer ones ended runs where a comparator edge sets off the logic
-.tran 2n 40m 0 1u
+.tran 2n 11.5m 0 1u
 .save v(VOUT) v(VIN) v(PD) v(XDUT.burst) v(XDUT.bias_ok) v(XDUT.g_mgb) v(XDUT.cmpp) v(XDUT.ra_start)
 + i(v.xbrd.vaout) i(v.xbrd.vabat) i(v.xbrd.vain) v(xbrd.teg)
 
 .control
+* from vS: the packets that bring vIN below VMPP, until CP_MPP has fallen
+stop when v(xdut.bias_ok) > 0.5
+run
 let i_vin = 75n*50
 let v_mpp = 0.59*v(xbrd.teg)[0]
 let v_near = v_mpp - 2m
-
-* from vS: the packets that bring vIN below VMPP, until CP_MPP has fallen
+delete all
 stop when v(vin) < $&v_mpp
-run
+resume
 delete all
 stop when v(xdut.cmpp) < 0.5
 resume
@@ -56,13 +60,8 @@ while cycle < 2
   let cycle = cycle + 1
 end
 
-* the source alone for 2 ms, then power-down for 3 ms
-let t_pd = time[length(time)-1] + 2m
-let t_pd_end = t_pd + 5n
-let t_stop = t_pd + 3m
-alter @v.xbrd.vpdn[pwl] = [ 0 0 20u 0 20.005u 1 $&t_pd 1 $&t_pd_end 0 1 0 ]
+* the source alone until power-down, then power-down to the end of the run
 delete all
-stop when time > $&t_stop
 resume
 
 write idle.raw

@@ -206,6 +206,13 @@ def figures_load_step(columns, values):
     t_end = time[-1]
     figures = {}
 
+    # the step must find the controller up
+    bias_ok = vector(columns, "v(xdut.bias_ok)")
+    ready = crossings(time, bias_ok, logic_high(time, bias_ok, time[0], t_end), time[0], t_end, +1)
+    if not ready or ready[0] > t_step:
+        raise MeasureError("bias_ok had not risen by the load step")
+    figures["bias_ok_us"] = 1e6 * ready[0]
+
     settle = settle_time(time, vout, t_step, t_fall)
     figures["settled"] = 0 if settle is None else 1
     figures["tr_rise_us"] = 1e6 * (t_fall - t_step if settle is None else settle)

@@ -32,7 +32,7 @@ let i_dn_slow = -i_vo/2.5
 let i_vin = 75n*200
 
 * this sample's CP_O rising trip, from ramps of vO at 50 and 12.5 mV/ms: its lag grows with the rate,
-* and the straight line through the two gives the trip at zero rate; the slow ramp starts 12 mV
+* and the straight line through the two gives the trip at zero rate; the slow ramp starts 10 mV
 * under the fast one's trip, from below CP_O's falling trip
 stop when v(xdut.bias_ok) > 0.5
 run
@@ -49,7 +49,7 @@ alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_vo $&t_on $&i_dn_fast 1 $&i_dn_fast ]
 delete all
 stop when v(xdut.co) < 0.5
 resume
-let v_go = v_fast - 12m
+let v_go = v_fast - 10m
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_up_fast 1 $&i_up_fast ]
@@ -68,7 +68,7 @@ echo "trip_co_fast_v = $&v_fast"
 echo "trip_co_slow_v = $&v_slow"
 echo "trip_co_v = $&trip_co_v"
 
-* vO down under CP_O's falling trip and up again to 1.5 mV under its rising trip; then vIN up at
+* vO down under CP_O's falling trip and up again at 200 mV/ms to 1.5 mV under its rising trip; then vIN up at
 * 200 mV/ms until CP_MPP fires, and the regulator alone until its packet has landed
 let v_go = trip_co_v - 1.5m
 let t_now = time[length(time)-1]
@@ -79,13 +79,13 @@ stop when v(xdut.co) < 0.5
 resume
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
-alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_vo 1 $&i_vo ]
+alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_up_fast 1 $&i_up_fast ]
 delete all
 stop when v(vout) > $&v_go
 resume
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
-alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_vo $&t_on 0 1 0 ]
+alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_up_fast $&t_on 0 1 0 ]
 alter @iset_vin[pwl] = [ 0 0 $&t_now 0 $&t_on $&i_vin 1 $&i_vin ]
 let t_max_phase = t_now
 delete all
@@ -100,7 +100,7 @@ stop when time > $&t_done
 resume
 
 * vO pulled down, at 200 mV/ms to VREFLD and at 20 mV/ms on until CP_LD trips, then the regulator
-* alone through the assist and its hold
+* alone through the assist packets, until CP_LD is high again and the last packet has drained
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now 0 $&t_on $&i_dn_fast 1 $&i_dn_fast ]
@@ -123,9 +123,9 @@ delete all
 stop when v(xdut.burst) > 0.5
 resume
 delete all
-stop when v(xdut.burst) < 0.5
+stop when v(xdut.cld) > 0.5
 resume
-let t_done = time[length(time)-1] + 10u
+let t_done = time[length(time)-1] + 5u
 delete all
 stop when time > $&t_done
 resume

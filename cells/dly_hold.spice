@@ -25,8 +25,9 @@ XMt u vx gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XP2 u ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2b p2d ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2s u done p2d voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* run low pulls u high at once: done falls within a gate delay
-XPr u run voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* run low pulls u high, weakly: done stays high until the trip device lets go, after the reset of vx,
+* so the logic that resets this cell has switched before done falls
+XPr u run voutc voutc sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * u and done at what a drawn cell carries: the logic resets this cell within nanoseconds of its
 * trip, and a trip on nodes of a few fF left ngspice no step in which to resolve it
 XCw2 u gnd cparasitic c=15f

@@ -112,3 +112,40 @@ covers it. A covering run named as "pending" is listed in ``signoff/pending`` un
        ref_na) longer than CP_MPP's falling response.
      - idle starts with CIN at vS and needs harvesting to resume at VMPP (mpp_packets); the
        project's row mpp_resume.
+   * - F1
+     - drv's up-shifter at ss, 0 C, vmax 2.0 V, VOUTC 0.80 V: the series PMOS of the pulling side
+       outdrives the hv cascode and the output never flips, so a wake from 0.8 V never turns on a
+       switch.
+     - breaks wake at the slow-cold crossing
+     - A mirror-set shifter: the hv pull-down's current is mirrored onto the output, an 8 um hv NMOS
+       pulls it down against a weak keeper, and neither state draws current.
+     - blk_drv prints lsu_delay_ns with its own 2.0 V vmax and 0.8 V VOUTC: 1.75 / 3.77 / 1.05 ns
+       (tt / ss_cold / ff_hot, schematic); wake at ss_cold.
+   * - F2
+     - dly_eb at VOUTC 0.8 V, ss 0 C: the hv switch passes 1.1 of the 2.7-4 uA timing current,
+       so tEB stretches to 4.9 us and ipk to 12 mA.
+     - costs margin at ss_cold
+     - The battery switch moved to the VBATC end with battery-level drive, an lv replica pair and a
+       wide-swing cascode mirror.
+     - blk_dly_eb prints (vB - vO) tEB and ipk at VOUTC 0.8 and 1.0 V for vB 1.6, 1.8 and 2.0 V:
+       ipk 3.33-6.05 mA over the three corners (schematic).
+   * - F3
+     - ref_na at ss_cold, VOUTC 0.8 V: the start-up kick, gated at the VOUTC level, starts the core
+       in 20-72 us and bias_ok comes at 593 us.
+     - costs margin on wake
+     - The kick limiters take their gates from the vmax-level enable, and the power-down shifter
+       got wider pull-downs.
+     - The project's row ref_start_voutc_low (ref_start at VOUTC 0.8 V, every corner);
+       blk_ref_na prints bias_ok_us (the drawn block's row ref_na_start).
+   * - F4
+     - Each packet: LXB rises 0.69 V above vmax for 6.8 ns at the MGB-to-MOB handover and falls to
+       -0.37 V at the MB-to-MGB handover, so a body diode carries the packet's current through the
+       dead time.
+     - latent: substrate current, noise on vmax
+     - The interlocks read the other switch's gate at its own threshold instead of through a 5 ns
+       RC, and the damper across L is 1.2 kOhm. The drains still end with 0.25-0.87 mA left
+       (signoff/pending); the edges did not get cheaper to simulate (about 1,900 time points a
+       packet).
+     - tes prints the excursions of LXA and LXB past their rails and the time spent more than
+       0.3 V past them (0 ns at tt, ss_cold and ff_hot, schematic); load_step prints
+       burst_points_per_us.

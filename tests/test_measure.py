@@ -97,6 +97,7 @@ class LoadStepTest(unittest.TestCase):
             "v(vout)": vout,
             "v(xdut.cld)": [1.0 if v > 0.97 else 0.0 for v in vout],
             "v(xdut.vmax)": [1.8] * len(time),
+            "v(xdut.bias_ok)": [1.0 if t > 5 * US else 0.0 for t in time],
         }
         figures = measure.figures_load_step(columns, {"t_step_s": 10 * US, "t_fall_s": 50 * US})
         # lowest point at 20 us, back above 0.95 V at 20.8 us: tR+ = 10.8 us
@@ -105,6 +106,13 @@ class LoadStepTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vo_over_mv"], 30.0, delta=0.5)
         self.assertEqual(figures["settled"], 1)
         self.assertAlmostEqual(figures["vmax_margin_v"], 1.8 - 1.03, delta=0.01)
+        # samples every 0.1 us: 10 a microsecond between the steps, both ends counted
+        self.assertAlmostEqual(figures["burst_points_per_us"], 10.0, delta=0.05)
+        self.assertAlmostEqual(figures["bias_ok_us"], 5.05, delta=0.06)
+        # a step before the controller is up is void
+        columns["v(xdut.bias_ok)"] = [1.0 if t > 12 * US else 0.0 for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.figures_load_step(columns, {"t_step_s": 10 * US, "t_fall_s": 50 * US})
 
 
 def euler_cycle(vs, rs, cin, v_low, v_trip, i_pin, step=1e-6):
