@@ -32,7 +32,7 @@ XL2 n2 zc_hf voutc 0 sg13g2_inv_1
 XL3 n3 zc_bs voutc 0 sg13g2_inv_1
 XL4 n4 zc_bf voutc 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 acct
 .tran 1n 34u
 .meas tran t_hs when v(zc_hs)=0.5 rise=1 from=1.5u
 .meas tran t_hf when v(zc_hf)=0.5 rise=1 from=1.5u

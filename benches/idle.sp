@@ -23,18 +23,28 @@ Iset_vin 0 VIN pwl(0 0 1 0)
 + i(v.xbrd.vaout) i(v.xbrd.vabat) i(v.xbrd.vain) v(xbrd.teg)
 
 .control
+* a run that fails to converge ends here: each stop condition is checked after its resume
 * from vS: the packets that bring vIN below VMPP, until CP_MPP has fallen
 stop when v(xdut.bias_ok) > 0.5
 run
+if v(xdut.bias_ok)[length(time)-1] <= 0.5
+  quit
+end
 let i_vin = 75n*50
 let v_mpp = 0.59*v(xbrd.teg)[0]
 let v_near = v_mpp - 2m
 delete all
 stop when v(vin) < $&v_mpp
 resume
+if v(vin)[length(time)-1] >= $&v_mpp
+  quit
+end
 delete all
 stop when v(xdut.cmpp) < 0.5
 resume
+if v(xdut.cmpp)[length(time)-1] >= 0.5
+  quit
+end
 
 * two cycles: CIN recharged at 50 mV/ms to 2 mV under VMPP, then by the source alone to the packet
 let cycle = 0
@@ -45,18 +55,30 @@ while cycle < 2
   delete all
   stop when v(vin) > $&v_near
   resume
+  if v(vin)[length(time)-1] <= $&v_near
+    quit
+  end
   let t_now = time[length(time)-1]
   let t_on = t_now + 1n
   alter @iset_vin[pwl] = [ 0 0 $&t_now $&i_vin $&t_on 0 1 0 ]
   delete all
   stop when v(xdut.cmpp) > 0.5
   resume
+  if v(xdut.cmpp)[length(time)-1] <= 0.5
+    quit
+  end
   delete all
   stop when v(xdut.ra_start) > 0.5
   resume
+  if v(xdut.ra_start)[length(time)-1] <= 0.5
+    quit
+  end
   delete all
   stop when v(xdut.ra_start) < 0.5
   resume
+  if v(xdut.ra_start)[length(time)-1] >= 0.5
+    quit
+  end
   let cycle = cycle + 1
 end
 

@@ -190,7 +190,10 @@ def log_values(log_path, names):
         found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
         if not found:
             raise MeasureError(f"{log_path}: the deck printed no '{name} = ...'")
-        values[name] = float(found[-1])
+        try:
+            values[name] = float(found[-1])
+        except ValueError as error:
+            raise MeasureError(f"{log_path}: '{name} = {found[-1]}' is not a number") from error
     return values
 
 

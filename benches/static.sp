@@ -23,6 +23,8 @@ Iset_vin 0 VIN pwl(0 0 1 0)
 + v(XDUT.g_mgb) v(XDUT.zc) v(xbrd.teg) v(VREFLD)
 
 .control
+* a run that fails to converge ends here: each stop condition is checked after its resume, since a
+* resume after a failed step would start the analysis again from the beginning
 * placing ramps on CO (200, 50 and 12.5 mV/ms up; 200 and 20 mV/ms down) and on CIN (200 mV/ms)
 let i_vo = 110n*50
 let i_vo_slow = i_vo/4
@@ -36,12 +38,18 @@ let i_vin = 75n*200
 * under the fast one's trip, from below CP_O's falling trip
 stop when v(xdut.bias_ok) > 0.5
 run
+if v(xdut.bias_ok)[length(time)-1] <= 0.5
+  quit
+end
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now 0 $&t_on $&i_vo 1 $&i_vo ]
 delete all
 stop when v(xdut.co) > 0.5
 resume
+if v(xdut.co)[length(time)-1] <= 0.5
+  quit
+end
 let v_fast = v(vout)[length(time)-1]
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
@@ -49,6 +57,9 @@ alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_vo $&t_on $&i_dn_fast 1 $&i_dn_fast ]
 delete all
 stop when v(xdut.co) < 0.5
 resume
+if v(xdut.co)[length(time)-1] >= 0.5
+  quit
+end
 let v_go = v_fast - 10m
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
@@ -56,12 +67,18 @@ alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_up_fast 1 $&i_up_fast
 delete all
 stop when v(vout) > $&v_go
 resume
+if v(vout)[length(time)-1] <= $&v_go
+  quit
+end
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_up_fast $&t_on $&i_vo_slow 1 $&i_vo_slow ]
 delete all
 stop when v(xdut.co) > 0.5
 resume
+if v(xdut.co)[length(time)-1] <= 0.5
+  quit
+end
 let v_slow = v(vout)[length(time)-1]
 let trip_co_v = (4*v_slow - v_fast)/3
 echo "trip_co_fast_v = $&v_fast"
@@ -77,12 +94,18 @@ alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_vo_slow $&t_on $&i_dn_fast 1 $&i_dn_fast
 delete all
 stop when v(xdut.co) < 0.5
 resume
+if v(xdut.co)[length(time)-1] >= 0.5
+  quit
+end
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_up_fast 1 $&i_up_fast ]
 delete all
 stop when v(vout) > $&v_go
 resume
+if v(vout)[length(time)-1] <= $&v_go
+  quit
+end
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_up_fast $&t_on 0 1 0 ]
@@ -91,6 +114,9 @@ let t_max_phase = t_now
 delete all
 stop when v(xdut.cmpp) > 0.5
 resume
+if v(xdut.cmpp)[length(time)-1] <= 0.5
+  quit
+end
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vin[pwl] = [ 0 0 $&t_now $&i_vin $&t_on 0 1 0 ]
@@ -98,6 +124,9 @@ let t_done = t_now + 30u
 delete all
 stop when time > $&t_done
 resume
+if time[length(time)-1] <= $&t_done
+  quit
+end
 
 * vO pulled down, at 200 mV/ms to VREFLD and at 20 mV/ms on until CP_LD trips, then the regulator
 * alone through the assist packets, until CP_LD is high again and the last packet has drained
@@ -109,12 +138,18 @@ let v_ref_ld = v(vrefld)[length(time)-1]
 delete all
 stop when v(vout) < $&v_ref_ld
 resume
+if v(vout)[length(time)-1] >= $&v_ref_ld
+  quit
+end
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_fast $&t_on $&i_dn_slow 1 $&i_dn_slow ]
 delete all
 stop when v(xdut.cld) < 0.5
 resume
+if v(xdut.cld)[length(time)-1] >= 0.5
+  quit
+end
 let t_now = time[length(time)-1]
 let t_on = t_now + 1n
 alter @iset_vo[pwl] = [ 0 0 $&t_now $&i_dn_slow $&t_on 0 1 0 ]
@@ -122,13 +157,22 @@ let t_own = t_now
 delete all
 stop when v(xdut.burst) > 0.5
 resume
+if v(xdut.burst)[length(time)-1] <= 0.5
+  quit
+end
 delete all
 stop when v(xdut.cld) > 0.5
 resume
+if v(xdut.cld)[length(time)-1] <= 0.5
+  quit
+end
 let t_done = time[length(time)-1] + 5u
 delete all
 stop when time > $&t_done
 resume
+if time[length(time)-1] <= $&t_done
+  quit
+end
 
 write static.raw
 echo "t_max_phase_s = $&t_max_phase"

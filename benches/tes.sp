@@ -17,13 +17,20 @@ Iload VOUT 0 20n
 + v(XDUT.zc) v(XDUT.cmpp) v(XDUT.bias_ok) i(v.xbrd.vl) v(XDUT.ra_start)
 
 .control
+* a run that fails to converge ends here: each stop condition is checked after its resume
 * the packet, until the re-arm wait starts after its drain, and 20 us of the ring after zcd
 stop when v(xdut.ra_start) > 0.5
 run
+if v(xdut.ra_start)[length(time)-1] <= 0.5
+  quit
+end
 let t_end = time[length(time)-1] + 20u
 delete all
 stop when time > $&t_end
 resume
+if time[length(time)-1] <= $&t_end
+  quit
+end
 
 write tes.raw
 * CPU seconds of this ngspice process

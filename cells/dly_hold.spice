@@ -28,9 +28,14 @@ XP2s u done p2d voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 * run low pulls u high, weakly: done stays high until the trip device lets go, after the reset of vx,
 * so the logic that resets this cell has switched before done falls
 XPr u run voutc voutc sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* u and done at what a drawn cell carries: the logic resets this cell within nanoseconds of its
-* trip, and a trip on nodes of a few fF left ngspice no step in which to resolve it
+* snap: once done passes its threshold, done pulls u low with microamps, so done reaches the logic as
+* a clean edge; the 20 nA of the hysteresis alone moved it over hundreds of ns at ss_cold, and the
+* logic's reaction to that slow edge ended whole-circuit runs; run low opens the snap for the reset
+XMsn u done sn gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ hv: off, it leaks fA, so u stays high with ib at 0
+XMsr sn run gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* u and done at what a drawn cell carries
 XCw2 u gnd cparasitic c=15f
+XCw6 sn gnd cparasitic c=1f
 
 * output: one stdcell input
 XMdn done u gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

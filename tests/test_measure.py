@@ -430,6 +430,10 @@ class FilesTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.log_values(path, ["t_fall_s"])
         with open(path, "w") as handle:
+            handle.write("t_step_s = E\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.log_values(path, ["t_step_s"])
+        with open(path, "w") as handle:
             handle.write("nothing here\n")
         with self.assertRaises(measure.MeasureError):
             measure.cpu_seconds(path)
