@@ -10,18 +10,45 @@ Iload VOUT 0 20n
 
 * a long power-down: CIN has charged to the open-circuit voltage
 .ic v(VOUT)={vo0} v(VIN)={vs} v(VBAT)={vdd}
-* nanoamp branches need abstol below 1 pA; the run starts at power-on with PD high (uic): with PD high
-* most nodes are held only by off devices at pA, and at ss_cold no operating point converged, with or
-* without 1 to 10 TOhm from every node to ground; PD resets every latch during the first 20 us
+* an operating point with PD high, where every latch is reset, starts the run; nanoamp branches need
+* abstol below 1 pA; 10 TOhm from every node to ground (rshunt) lets that operating point converge,
+* for at most 0.1 pA a node
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13 klu
-* the whole 1 ms that the specification allows, and 100 us more; the run is not paused, since runs
-* paused and resumed as the assist starts failed to converge there at ss_cold
-.tran 2n 1.1m 0 500n uic
+.tran 2n 1.5m 0 500n
 .save v(VOUT) v(VIN) v(LXA) v(LXB) v(XDUT.vmax) v(XDUT.bias_ok) v(XDUT.cld) v(XDUT.co) v(XDUT.cmpp)
 + v(XDUT.burst) i(v.xbrd.vl) v(PD)
 
 .control
+* a run that fails to converge ends here: each stop condition is checked after its resume
+* run until the reference is up and 100 us more, then until any assist has ended and 20 us more
+stop when v(xdut.bias_ok) > 0.5
 run
+if v(xdut.bias_ok)[length(time)-1] <= 0.5
+  quit
+end
+let t_check = time[length(time)-1] + 100u
+delete all
+stop when time > $&t_check
+resume
+if time[length(time)-1] <= $&t_check
+  quit
+end
+if v(xdut.burst)[length(time)-1] > 0.5
+  delete all
+  stop when v(xdut.burst) < 0.5
+  resume
+  if v(xdut.burst)[length(time)-1] >= 0.5
+    quit
+  end
+end
+let t_check = time[length(time)-1] + 20u
+delete all
+stop when time > $&t_check
+resume
+if time[length(time)-1] <= $&t_check
+  quit
+end
+
 write wake.raw
 * CPU seconds of this ngspice process
 echo cpu_s = `awk 'BEGIN{p="self"; while(n<6){n++; f="/proc/" p "/stat"; getline l < f; close(f); split(l,a," "); if(a[2]=="(ngspice)"){printf "%.2f",(a[14]+a[15]+a[16]+a[17])/100; exit}; p=a[4]}}'`

@@ -1,72 +1,108 @@
 Benches and their CPU time
 ==========================
 
-The plan's bench table gave each whole-circuit bench a few minutes of CPU at the typical corner. The
-table below replaces that column with what the benches took here: one ngspice thread a run, schematic
-netlists (every analog block in transistors, the logic as synthesised sg13g2 cells, about 950
-transistors and 4500 nodes), ``signoff sim signoff/slcr.toml BENCH --corner tt`` unless said, KLU,
-and each deck's own ``cpu_s`` figure (ngspice's ``rusage time``). Runs in CI share the 8 cores and
-take somewhat longer.
+Every whole-circuit bench runs the regulator with its three drawn blocks (hcmp_n, hcmp_p, ref_na) as
+extracted netlists and every other block in transistors from its schematic, the logic as synthesised
+sg13g2 cells, one ngspice thread a run. The circuit has about 930 MOS and 4,700 unknowns, most of
+them the internal nodes of the kit's PSP models, and a time point costs 25 to 30 ms of CPU.
+
+How a bench is built
+--------------------
+
+A step longer than about 1 us across an edge that the logic reacts to ends the run with 'timestep too
+small' (doc/failures/slcr-long-step-at-edges.md), so the benches keep steps of at most 1 us (static,
+idle), 500 ns (wake) or 100 ns (load_step) while the circuit is quiet. A harvest or buck packet costs
+about 1,900 time points whatever the step limit, most of them in the 6 to 8 ns after each of its
+three edges, where dozens of small nodes switch one after another (tes prints points_per_packet,
+load_step burst_points_per_us). The cost of a run is therefore its packets and its quiet
+microseconds, and each bench starts at the phase that makes its figure and stops once the figure is
+decided:
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 30 12 16 30
+   :widths: 12 55 33
 
    * - bench
      - what it runs
-     - sim time
-     - CPU at tt (measured)
-     - plan's estimate and what changed
+     - how it is cut short
    * - load_step
-     - 20 nA to 1 mA at 600 us, held 250 us, back to 20 nA; starts from power-down, so the first
-       600 us hold the reference's start-up
-     - 1 ms
-     - 2039 s to 652.6 us, where the run stopped ('timestep too small'); 4176 points before the
-       step, then 750 points a microsecond in the burst, so the whole run would need about two hours
-     - 400 us, at most 5 min. The step waits for bias_ok (an operating point with PD high is the
-       only start that converged, see doc/failures/slcr-operating-point.md); the held burst is
-       the cost: 250 us at 750 points a microsecond.
+     - PD release, then 20 nA to 1 mA at 300 us (bias_ok is up by 250 us at every corner), held 35 us
+       (five or six load-dump cycles), back to 20 nA, and 110 us more so that the assist hold ends
+     - the steps are breakpoints of the load's own source; the run is never paused
    * - static
-     - 20 nA, vs from the row, 200 ms from a start next to a trip point, steps of at most 1 us
-     - 200 ms
-     - 5448 s at vs 0.5 V; 4466 s at vs 0.15 V from a wrong start (signoff/pending); both runs of
-       the deck alone, outside signoff's time limit
-     - at most 3 min. Steps of at most 1 us (doc/failures/slcr-slow-edge-timestep.md) make about
-       200 000 points a run; with 30 runs a CI cannot hold it (below).
+     - CP_O's rising trip of the run's own sample from two ramps of vO (50 and 12.5 mV/ms) and the
+       straight line through them; vO placed 1.5 mV under that trip and vIN brought up until CP_MPP
+       fires, so the packet lands in CO (vo_max); then vO pulled down at 200 and 20 mV/ms until CP_LD
+       trips, and the assist run until CP_LD is high again (vo_min, and vo_max after the burst)
+     - bench currents, switched off before the regulator acts alone, place each phase
+       (``stop when``, ``alter``, ``resume``); the run ends 5 us after the assist's last packet
    * - tes
-     - one harvest packet from vIN 2 mV over VMPP, 20 us past zcd
-     - 900 us
-     - 291 s (schematic, run tes at tt); 310 s at ff_hot
-     - at most 1 min. The packet itself is about 2000 points; the rest is the reference's start-up.
+     - one harvest packet from vIN 2 mV over VMPP, right after bias_ok
+     - ends 20 us after the re-arm wait starts
    * - idle
-     - harvest at vs 0.5 V from CIN at vS until 76 ms, then power-down to 80 ms, steps of at most
-       1 us
-     - 80 ms
-     - 2323 s (run idle at tt, vs 0.5 V)
-     - at most 5 min; the 1 us steps as for static.
+     - CIN at vS: the packets that bring vIN below VMPP, then two packets at VMPP with CIN recharged
+       by a bench current at 50 mV/ms to 2 mV under VMPP and by the source alone from there; PD at
+       8.5 ms
+     - the harvested power and the controller current over a whole cycle come from the last packet
+       and CIN's recharge through the source (below)
    * - wake
-     - power-down release at 20 us with vO at vo0
-     - 1.5 ms
-     - 395-423 s at vo0 1.0 V; 1369-1399 s at vo0 0.8 V, where buck packets lift vO into its window
-     - at most 3 min
+     - power-on with PD high and vO at vo0, CIN at vS; PD released at 20 us; the whole 1 ms that the
+       specification allows and 100 us more
+     - not cut short
    * - ref_start
-     - ref_na and vmax_sel alone: VBAT ramp of ramp_us, then power-down release
-     - 2 ms
-     - 11-28 s (six runs, three corners)
-     - at most 1 min: met
+     - ref_na and vmax_sel alone: a battery ramp, then PD release
+     - 1 ms after release
 
-The block benches (``blk_*``, not in CI) take 5 to 110 s each.
+Two figures are computed rather than simulated to the end of a cycle, because one maximum-power cycle
+lasts 27 to 32 ms. p_teg_pct (static, idle) is the source's power averaged over the simulated packet
+and CIN's recharge from the packet's lowest vIN back to the level at which it fired, through the
+1 MOhm source against the VIN pin current measured after the packet (measure.recharge). i_ctl_na
+(idle) is the supply charge measured over the last packet and its re-arm wait, plus the current
+measured over the 2 ms after it for the rest of that computed cycle (measure.cycle_current).
 
-What CI runs
-------------
+Two runs of the static bench bound vO rather than follow one limit cycle: at vS 0.5 V the source
+carries the load and vO never falls to CP_LD's trip, so the second phase gives a lower vO than the
+cycle does. The bench ramps that bring vO onto CP_LD's trip (20 mV/ms, about a 5 uA load) and vIN onto
+CP_MPP's (200 mV/ms) add their own overshoot during the comparators' delay; both make vo_min lower
+and the packet larger, on the safe side.
 
-A ``signoff run`` makes 3 load_step runs, 30 static runs (6 nominal and 24 mismatch samples), 3 tes,
-1 idle, 12 wake (four of them for the project's own row wake_charged_cin) and 6 ref_start runs. At the
-CPU above, the static runs alone would need about 40 hours of CPU, far over CI's budget of
-120 minutes on 8 cores. The static bench therefore has a 5-minute limit in
-``signoff/slcr.toml``: every static run stops there, its rows (vo_low, vo_high, their mismatch rows
-and harvest_corners) fail and stand on ``signoff/pending`` with the figures of the hand runs at tt,
-until the bench is made faster. load_step stops at 45 minutes: no load_step run has yet reached its end (the tt run stops at
-52.6 us after the step with 'timestep too small', after 34 minutes), and a whole one would need
-about two hours. The other limits (idle 75, wake 40, tes 15, ref_start 5 minutes) sit well above the
-CPU measured here, so that those runs finish in CI.
+Each deck checks after every pause that its stop condition was met, and ends otherwise: ngspice
+starts the analysis again from the beginning when a run that failed is resumed.
+
+CPU of the last signoff run
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 56
+
+   * - bench
+     - runs
+     - CPU a run (s)
+     - notes
+   * - load_step
+     - 3
+     - CPU_LOAD_STEP
+     - NOTES_LOAD_STEP
+   * - static
+     - 30
+     - CPU_STATIC
+     - NOTES_STATIC
+   * - wake
+     - 10
+     - CPU_WAKE
+     - NOTES_WAKE
+   * - idle
+     - 1
+     - CPU_IDLE
+     - NOTES_IDLE
+   * - tes
+     - 3, and 3 for the planted fault
+     - CPU_TES
+     - NOTES_TES
+   * - ref_start
+     - 12
+     - CPU_REF_START
+     - NOTES_REF_START
+
+TOTAL_PARAGRAPH

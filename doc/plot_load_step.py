@@ -34,7 +34,7 @@ def main(raw_path, png_path, before_us=20.0):
     time = columns["time"]
     folder = os.path.dirname(raw_path)
     t_step = deck_param(os.path.join(folder, "run.sp"), "t_step")
-    t_stop = deck_param(os.path.join(folder, "run.sp"), "t_stop")
+    t_stop = t_step + sum(deck_param(os.path.join(folder, "run.sp"), name) for name in ("t_hold", "t_after"))
     # a run that ngspice stopped early still writes its raw file: say so on the plot
     stopped = time[-1] < t_stop * (1 - 1e-6)
     start = t_step - before_us * 1e-6
@@ -58,7 +58,7 @@ def main(raw_path, png_path, before_us=20.0):
     axes[2].set_yticks([])
     axes[2].legend(loc="upper right", fontsize=7)
     axes[2].set_xlabel("time after the 20 nA to 1 mA step (us)")
-    title = "load step, tt, schematic (signoff sim load_step --corner tt)"
+    title = "load step, tt, comparators and reference extracted (signoff sim load_step --corner tt)"
     if stopped:
         title += f"\nngspice stopped at {1e6 * (time[-1] - t_step):.1f} us after the step (see run.log)"
     figure.suptitle(title, fontsize=9)

@@ -28,46 +28,60 @@ is low, held until CP_LD has stayed high for about 50 us.
 
 ## Results
 
-Figures from the schematic (every analog block in transistors with estimated wire loads, the logic
-as synthesised sg13g2 cells), each at the corner named. "CI" marks a figure that `signoff run
-signoff/slcr.toml` makes on every landing (its spec/table.md); "hand run" marks one made with
-`signoff sim signoff/slcr.toml BENCH --corner CORNER` or the same deck run alone, outside CI
-(doc/benches.rst says why). Open rows and their reasons are in `signoff/pending`.
+The figures below come from the last `signoff run signoff/slcr.toml` (its spec/table.md), with the
+three drawn blocks (hcmp_n, hcmp_p, ref_na) simulated as their extracted netlists and every other
+block in transistors from its schematic with estimated wire loads, the logic as synthesised sg13g2
+cells. The drawn blocks' own rows come from `signoff run signoff/hcmp_n.toml`, `hcmp_p.toml` and
+`ref_na.toml`, on the extracted netlists. doc/benches.rst says how each bench is cut short and what
+it costs; `signoff/pending` lists every open item with its reason.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| tr_rise: tR+ after the 1 mA step | at most 25 us | not measured: back in the window 9.8 us after the step, until the run stops at 52.6 us | tt, schematic, hand run | open: the run stops mid-burst |
-| vo_undershoot | at most 150 mV | 54 mV up to the stop | tt, schematic, hand run | open: the run stops mid-burst |
-| vo_overshoot | at most 150 mV | 7 mV after the turn, up to the stop (the falling step is not reached) | tt, schematic, hand run | open: the run stops mid-burst |
-| vo_low: lowest vO at 20 nA | at least 0.95 V | 0.993 V at vs 0.5 V; void at vs 0.15 V (its operating point did not converge) | tt, vs 0.15 / 0.5 V, schematic, hand run | open: static cannot finish in CI |
-| vo_high: highest vO at 20 nA | at most 1.05 V | 1.017 V at vs 0.5 V; void at vs 0.15 V | tt, vs 0.15 / 0.5 V, schematic, hand run | open: static cannot finish in CI |
-| vo_low_mismatch, vo_high_mismatch | as above, 4 samples | not run to their end | | open: static cannot finish in CI |
-| harvest_corners: source power over its maximum | at least 80 % | 98.8 % at vs 0.5 V; void at vs 0.15 V | tt, vs 0.15 / 0.5 V, schematic, hand run | open: static cannot finish in CI |
-| harvest_tt | at least 90 % | 98.7 % | tt, vs 0.5 V, schematic, CI | met |
-| tes: harvest energize time | 1.4 to 3.2 us | 2.20 us (1.80 at ff_hot, 2.64 at ss_cold) | all corners, schematic, CI | met |
-| i_ctl: controller current at 20 nA | at most 30 nA | 26.1 nA | tt, vs 0.5 V, schematic, CI | met |
-| i_pd: controller current in power-down | at most 5 nA | 4.31 nA | tt, vs 0.5 V, schematic, CI | met |
-| wake: release to vO settled | at most 1000 us | 171.7 us (vo0 1.0 V), 305.4 us (vo0 0.8 V) | tt, schematic, CI | open: start-up fails at ss_cold |
-| ref_start | at most 1000 us | 2.63 us (1.47 to 4.49 over the corners) | all corners, schematic, CI | met |
-| wake_charged_cin (own row, CIN at vS 0.5 V) | at most 1000 us | 171.7 / 305.4 us, vO peak 1.015 V | tt, schematic, CI | open: start-up fails at ss_cold |
-| mpp_resume (own row) | at least 2 packets | 2 | tt, vs 0.5 V, schematic, CI | met |
-| model_tr_rise, logic_bench, logic_reset, logic_slack, logic_route | | not built | | open |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| tr_rise: tR+ after the 1 mA step | at most 25 us | 8.87 us | run stops | 9.29 us | open at ss_cold |
+| vo_undershoot | at most 150 mV | 48.7 mV | run stops | 51.6 mV | open at ss_cold |
+| vo_overshoot | at most 150 mV | 11.6 mV | run stops | 4.9 mV | open at ss_cold |
+| vo_low: lowest vO at 20 nA (vS 0.15 / 0.5 V) | at least 0.95 V | 0.9703 / 0.9703 V | 0.9705 V / run stops | no harvest cycle | open at ss_cold and ff_hot |
+| vo_high: highest vO at 20 nA (vS 0.15 / 0.5 V) | at most 1.05 V | 1.0171 / 1.0273 V | 1.0151 V / run stops | no harvest cycle | open at ss_cold and ff_hot |
+| vo_low_mismatch, vo_high_mismatch (4 samples) | as above | 0.9663 to 1.0303 V where runs ended | 0.9666 to 1.0374 V where runs ended | no harvest cycle | open |
+| harvest_corners: source power over its maximum | at least 80 % | 91.2 / 98.0 % | 85.5 % / run stops | no harvest cycle | open at ss_cold and ff_hot |
+| harvest_tt | at least 90 % | 98.7 % | | | met |
+| tes: harvest energize time | 1.4 to 3.2 us | 2.20 us | 2.65 us | 1.80 us | met |
+| i_ctl: controller current at 20 nA | at most 30 nA | 27.4 nA | | | met |
+| i_pd: controller current in power-down | at most 5 nA | 4.58 nA | | | met |
+| wake: release to vO settled (vo0 0.8 / 1.0 V) | at most 1000 us | 108.2 / 99.9 us | run stops | WAKE_FF | open at ss_cold |
+| ref_start, ref_start_voutc_low | at most 1000 us | 0.5 to 1.2 us over ramps, corners and VOUTC 0.8 / 1.0 V | | | met |
+| mpp_resume (own row) | at least 2 packets | 2 | | | met |
+| cp_ld_trip_fall (hcmp_n, extracted) | at least -30 mV | -8.93 mV | -8.77 mV | -9.37 mV | met |
+| cp_mpp_trip_rise (hcmp_p, extracted) | within 30 mV | 1.19 mV | 1.36 mV | 0.58 mV | met |
+| ref_na_start (ref_na, extracted) | at most 1000 us | 100.1 us | 227.4 us | 42.1 us | met |
+| model_tr_rise, logic_bench, logic_reset, logic_slack, logic_route | | not built | | | open |
+
+At ss_cold the whole-circuit runs stop with 'timestep too small' where the assist hold's timer trips
+(doc/failures/slcr-ss-cold-assist-stops.md). At ff_hot the VIN pin draws 280 nA through MI, the
+inductor and MGB's leakage, so CIN never recharges to VMPP after a packet and harvesting stops
+(doc/failures/slcr-vin-leakage-ff-hot.md); that is a fault of the design, not of the bench.
 
 ![load step at tt](doc/plots/load_step_tt.png)
 
-The load step at tt (schematic; `make demo`, which runs `signoff sim signoff/slcr.toml load_step
---corner tt` and doc/plot_load_step.py): CP_LD trips 9.5 us after the 20 nA to 1 mA step, the assist
-bursts of buck packets hold vO between 0.961 and 1.008 V, and ngspice stops 52.6 us after the step
-(signoff/pending).
+The load step at tt (`make demo`, which runs `signoff sim signoff/slcr.toml load_step --corner tt`
+and doc/plot_load_step.py): CP_LD trips 8 us after the 20 nA to 1 mA step, vO's lowest is 0.951 V,
+and the assist's buck packets, two each time CP_LD falls, hold vO between 0.967 and 0.995 V; after
+the step back to 20 nA the assist ends when CP_LD has stayed high for its hold time.
 
-The idle run also gives 0 assist entries and a lowest vO 23.9 mV above CP_LD's falling trip while
-harvesting at vs 0.5 V. vmax_sel picks VBATC over the specification's range (vB 1.6 to 2.0 V, vO at most
-1.05 V); it does not follow VOUTC above VBATC, a case outside that range.
+| drawn block | layout | area | picture |
+|---|---|---|---|
+| hcmp_n (CP_O, CP_LD) | layout/hcmp_n.tcl | 48.3 x 45.9 um | doc/plots/hcmp_n_layout.png |
+| hcmp_p (CP_MPP) | layout/hcmp_p.tcl | 33.7 x 28.1 um | doc/plots/hcmp_p_layout.png |
+| ref_na | layout/ref_na.tcl | 81.7 x 144.1 um | doc/plots/ref_na_layout.png |
+
+Each is drawn in Magic from the kit's device generators by `make layout`, passes the kit's KLayout
+DRC with no error and matches its schematic in LVS (signoff's drawn checks).
 
 ## Set-up and use
 
-The project needs, on the machine: ngspice 45, Yosys with `read_slang`, Python 3, GNU make, the IHP
-SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool. The
+The project needs, on the machine: ngspice 45, Yosys with `read_slang`, Magic and KLayout, Python 3,
+GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's
+sign-off tool. The
 last line that `signoff run` prints is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the list of open items, `signoff/pending`, which CI prints.
 
@@ -75,16 +89,20 @@ Two commands set up a fresh machine and run everything:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the logic netlist, runs the load step at the typical corner (about an hour of CPU, doc/benches.rst) and plots vO, the inductor current and the comparator outputs to `doc/plots/load_step_tt.png` (installs matplotlib into `build/venv`) |
+| `make demo` | builds the logic netlist and the layouts, runs the load step at the typical corner (about 17 minutes of CPU, doc/benches.rst) and plots vO, the inductor current and the comparator outputs to `doc/plots/load_step_tt.png` (installs matplotlib into `build/venv`) |
 | `make check` | builds everything from source, runs the project's own tests, then `signoff run` on every configuration in `signoff/`; this is what `.ci/run` calls |
 
-While designing, `make sim BENCH=tes CORNER=tt` runs one bench at one corner.
+While designing, `make sim BENCH=tes CORNER=tt` runs one bench at one corner. `make crossings` runs
+each block bench and the whole-circuit wake and load step at the corner crossings that the
+specification's ranges allow and writes doc/crossings.rst (hours of CPU, outside CI).
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `slcr.spice` is the top level |
+| `layout/` | one Magic script a drawn block (hcmp_n, hcmp_p, ref_na) and the picture renderer |
+| `crossings/` | the configuration and script of `make crossings` |
 | `rtl/` | the switching logic (`ctl.sv`), its synthesis script and the netlister to SPICE |
 | `benches/` | ngspice decks, the board of off-die parts, and `measure.py` for the whole-circuit figures |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the open items |
