@@ -82,27 +82,31 @@ CPU of the last signoff run
      - notes
    * - load_step
      - 3
-     - CPU_LOAD_STEP
-     - NOTES_LOAD_STEP
+     - 1,037 (tt), 1,135 (ff_hot); ss_cold stopped after 692
+     - 643 (tt) and 851 (ff_hot) time points a microsecond in the burst; the 300 us before the step cost about 3,000 points
    * - static
      - 30
-     - CPU_STATIC
-     - NOTES_STATIC
+     - 348 to 467
+     - six runs reached their 8-minute limit (now 12) and three stopped at ss_cold
    * - wake
      - 10
-     - CPU_WAKE
-     - NOTES_WAKE
+     - 114 to 121 from vo0 1.0 V; 717 (tt) and 899 (ff_hot) from vo0 0.8 V
+     - from vo0 0.8 V the assist's burst of about eight buck packets costs 17,000 points
    * - idle
      - 1
-     - CPU_IDLE
-     - NOTES_IDLE
+     - 719
+     - two packets at VMPP, 8.5 ms in all
    * - tes
      - 3, and 3 for the planted fault
-     - CPU_TES
-     - NOTES_TES
+     - 132 to 153
+     - about 1,900 points in the packet
    * - ref_start
      - 12
-     - CPU_REF_START
-     - NOTES_REF_START
+     - 6 to 11
+     - ref_na and vmax_sel alone
 
-TOTAL_PARAGRAPH
+The whole ``signoff run signoff/slcr.toml`` took 45 minutes on 8 cores and about 330 CPU-minutes,
+with the drawn blocks' own configurations (2.5, 1 and 1 CPU-minutes), against CI's 30 minutes and
+240 CPU-minutes. Static is most of it: 30 runs of 6 to 8 minutes, each with a packet, an assist burst
+and about 4,000 points of ramps that place its phases. The overrun stays on signoff/pending
+(ci_budget).

@@ -3,9 +3,11 @@ Design review of the plan
 
 Reviewers who had no part in the plan read the specification, the locked limits and the plan, and
 worked concrete cases through it by hand; nothing was simulated in the review itself. Eleven findings
-(R1-R11) came from a first round and two more (M1, M2) from a second one. The table gives each failing
-case, its severity, the fix that the design carries or the reason for none, and the test or run that
-covers it. A covering run named as "pending" is listed in ``signoff/pending`` until it exists.
+(R1-R11) came from a first round and two more (M1, M2) from a second one. A review of the first
+cut, which ran block benches and small decks built from its cells, found four more (F1-F4). The table
+gives each failing case, its severity, the fix that the design carries or the reason for none, and
+the test or run that covers it. A covering run named as "pending" is listed in ``signoff/pending``
+until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +39,11 @@ covers it. A covering run named as "pending" is listed in ``signoff/pending`` un
      - ss_cold, light load: a slow burst loop adds a whole packet after vO crosses the upper trip,
        and vO stays above 1.05 V for tens of ms.
      - breaks wake and the 1.05 V window
-     - CP_LD's rising trip at 0.990 V; CP_LD's burst delay is 69-252 ns on a 1 mV/ns ramp but
-       0.9-1.1 us on a 9 mV/us ramp (blk_hcmp_n), over the 0.5 us asked for.
-     - load_step prints t_high_after_fall_us; wake; the burst delay on a slow ramp is on the
-       pending list.
+     - CP_LD's rising trip at 0.990 V; clamps on hcmp_n's latch nodes (off node about 0.1 V from its
+       diode level instead of 0.6 V) and an input pair in weak inversion at the burst bias: the burst
+       delay on a 9.1 mV/us ramp is 332-492 ns (tt, ss_cold, ff_hot, extracted), against 0.9-1.1 us
+       before.
+     - blk_hcmp_n tp_burst_ns; load_step prints t_high_after_fall_us (0 at tt and ff_hot); wake.
    * - R4
      - CP_MPP and CP_LD edges within gate delays, or a harvest packet in flight when CP_LD falls:
        L energized from VOUT through MOI and MGB.
@@ -91,10 +94,11 @@ covers it. A covering run named as "pending" is listed in ``signoff/pending`` un
    * - R11
      - CI: 30 static runs at up to 320 ms each overrun the time limit.
      - degrades CI margin
-     - static starts next to a trip point so that 200 ms cover a whole output-loop period; every
-       bench prints cpu_s, and doc/benches.rst gives the measured CPU time. The fix did not hold:
-       at the 1 us steps that the whole circuit needs, a static run takes over an hour of CPU, and
-       the static rows stay pending.
+     - Each bench starts at the phase that makes its figure and stops once it is decided; static
+       places its two phases with bench currents and computes the harvested power over one cycle
+       from its packet (doc/benches.rst). A static run now takes 6 to 8 CPU-minutes, not over an
+       hour, but the whole signoff run still needs about 330 CPU-minutes against 240
+       (signoff/pending).
      - CI log; doc/benches.rst.
    * - M1
      - tt, vS 0.5 V, after a long power-down: CIN has charged to vS, so the first harvest packet is
@@ -108,10 +112,11 @@ covers it. A covering run named as "pending" is listed in ``signoff/pending`` un
      - An edge-triggered CP_MPP stops harvesting for good when one packet leaves vIN above VMPP; a
        level trigger fires several packets per crossing while CP_MPP is still high.
      - breaks the main function
-     - Level-sensitive trigger with a re-arm wait after every packet (dly_hold on a 20 nA branch of
-       ref_na) longer than CP_MPP's falling response.
+     - Level-sensitive trigger with a re-arm wait after every packet longer than CP_MPP's falling
+       response: the re-arm's dly_hold has a 4.3 pF ramp, 2.5 times the hold's, 87-165 us over the
+       corners, against CP_MPP's fall of 14-63 us (blk_hcmp_p, extracted).
      - idle starts with CIN at vS and needs harvesting to resume at VMPP (mpp_packets); the
-       project's row mpp_resume.
+       project's row mpp_resume; static prints the packet's lift of vO (one packet, not two).
    * - F1
      - drv's up-shifter at ss, 0 C, vmax 2.0 V, VOUTC 0.80 V: the series PMOS of the pulling side
        outdrives the hv cascode and the output never flips, so a wake from 0.8 V never turns on a
@@ -147,5 +152,5 @@ covers it. A covering run named as "pending" is listed in ``signoff/pending`` un
        (signoff/pending); the edges did not get cheaper to simulate (about 1,900 time points a
        packet).
      - tes prints the excursions of LXA and LXB past their rails and the time spent more than
-       0.3 V past them (0 ns at tt, ss_cold and ff_hot, schematic); load_step prints
+       0.3 V past them: 0 ns at tt, ss_cold and ff_hot (signoff run); load_step prints
        burst_points_per_us.

@@ -48,7 +48,7 @@ it costs; `signoff/pending` lists every open item with its reason.
 | tes: harvest energize time | 1.4 to 3.2 us | 2.20 us | 2.65 us | 1.80 us | met |
 | i_ctl: controller current at 20 nA | at most 30 nA | 27.4 nA | | | met |
 | i_pd: controller current in power-down | at most 5 nA | 4.58 nA | | | met |
-| wake: release to vO settled (vo0 0.8 / 1.0 V) | at most 1000 us | 108.2 / 99.9 us | run stops | WAKE_FF | open at ss_cold |
+| wake: release to vO settled (vo0 0.8 / 1.0 V) | at most 1000 us | 108.2 / 99.9 us | run stops | 49.7 us (vo0 0.8 V) | open at ss_cold |
 | ref_start, ref_start_voutc_low | at most 1000 us | 0.5 to 1.2 us over ramps, corners and VOUTC 0.8 / 1.0 V | | | met |
 | mpp_resume (own row) | at least 2 packets | 2 | | | met |
 | cp_ld_trip_fall (hcmp_n, extracted) | at least -30 mV | -8.93 mV | -8.77 mV | -9.37 mV | met |
