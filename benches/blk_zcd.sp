@@ -1,4 +1,5 @@
-* blk_zcd: trips of both zcd front ends on slow and fast ramps; prints trip voltages, delays and currents
+* blk_zcd: trips of both zcd front ends on slow and fast ramps; prints trip voltages, delays and currents,
+* and i_vin_off_na, what a disabled zcd draws from VIN between packets (vIN = LXA = LXB = 0.25 V)
 Vdd voutc_src 0 1.0
 Rdd voutc_src voutc 10
 
@@ -27,6 +28,11 @@ XBS en sel1 0 0 lxb_s zc_bs voutc 0 zcd
 XBF en sel1 0 0 lxb_f zc_bf voutc 0 zcd
 
 * next stage
+* disabled, between harvest packets: MI on, so LXA and LXB sit at vIN; VIN through an ammeter
+Vino vino_src 0 0.25
+Vainoff vino_src vino 0
+XOFF 0 0 vino vino vino zc_off voutc 0 zcd
+
 XL1 n1 zc_hs voutc 0 sg13g2_inv_1
 XL2 n2 zc_hf voutc 0 sg13g2_inv_1
 XL3 n3 zc_bs voutc 0 sg13g2_inv_1
@@ -44,4 +50,5 @@ XL4 n4 zc_bf voutc 0 sg13g2_inv_1
 .meas tran trip_b_fast_mv param='(-(-0.025+(t_bf-2u)*40e3))*1e3'
 .meas tran i_en_ua avg i(Vdd) from=1.5u to=1.9u
 .meas tran i_off_na avg i(Vdd) from=0.5u to=0.9u
+.meas tran i_vin_off_na avg par('i(Vainoff)*1e9') from=0.5u to=34u
 .end

@@ -25,19 +25,20 @@ XMt u vx gnd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XP2 u ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2b p2d ib voutc voutc sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2s u done p2d voutc sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* run low pulls u high, weakly: done stays high until the trip device lets go, after the reset of vx,
-* so the logic that resets this cell has switched before done falls
-XPr u run voutc voutc sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* snap: once done passes its threshold, done pulls u low with microamps, so done reaches the logic as
-* a clean edge; the 20 nA of the hysteresis alone moved it over hundreds of ns at ss_cold, and the
-* logic's reaction to that slow edge ended whole-circuit runs; run low opens the snap for the reset
-XMsn u done sn gnd sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ hv: off, it leaks fA, so u stays high with ib at 0
-XMsr sn run gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset of u: run low and vx discharged. The hv PMOS gated by vx stays off (nA) while vx sits at the
+* trip level, so done falls only once vx is reset, after the logic that lowered run has settled; a
+* pull-up on run alone beat the trip device's 40 nA at once and ended done as a runt (dly_hold-runt-done.md).
+* At vx 0 it gives 0.6-9.7 uA (ss 0 C at 0.8 V to ff 70 C at 1.05 V), at vx 0.5 V 3 pA to 0.5 uA
+XPr pr run voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPv u vx pr voutc sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * u and done at what a drawn cell carries
 XCw2 u gnd cparasitic c=15f
-XCw6 sn gnd cparasitic c=1f
+XCw6 pr gnd cparasitic c=1f
 
-* output: one stdcell input
+* output: one stdcell input. A plain inverter: a Schmitt trigger or a snap from done back onto u adds a
+* regenerative fold that ngspice must cross in one step at the slow trip, and whole-circuit runs
+* stopped there (dly_hold-runt-done.md); done's slow edge goes into ctl's latch instead, and the reset
+* above keeps it there until that latch has switched
 XMdn done u gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdp done u voutc voutc sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCw3 done gnd cparasitic c=10f

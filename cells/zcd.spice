@@ -12,19 +12,21 @@ XRB vbp rb gnd rhigh w=0.5u l=200u b=0
 XMEN rb en gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFF vbp en vsw vsw sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* gate bias: lv diode behind an hv protector whose gate is on VOUTC; vn reaches VBAT on LXB,
-* and each protector's source then stops below VOUTC
+* gate bias: lv diode behind an hv protector whose gate is on en (VOUTC while enabled); vn reaches VBAT
+* on LXB, and each protector's source then stops below VOUTC. Disabled, the protectors cut the front
+* end off vp and vn: with their gates on VOUTC, VIN reached the clamped lv diode XM1 and leaked through
+* it, 13 nA at tt and 290 nA at ff 70 C, more than the source gives (zcd-vin-leakage.md)
 XMB1 g vbp vsw vsw sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1 g g s1 gnd sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMP1 s1 voutc vp gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMP1 s1 en vp gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * pair on vp and vn, drains on equal PMOS diodes so that DIBL cancels at the trip; the wider
 * reference side, 1.04 to 1, adds 1.4 mV to the mirrors' own 2 mV: near 0.5 mA across MI or MGB,
 * less the 40 ns that the output takes on a drain's ramp
 XM0 d0 g s0 gnd sg13_lv_nmos w=41.6u l=0.5u ng=4 as=11.02p ad=7.90p ps=64.52u pd=43.12u
-XMP0 s0 voutc vp gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMP0 s0 en vp gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XM2 d2 g s2 gnd sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMP2 s2 voutc vn gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMP2 s2 en vn gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XM3 d0 d0 vsw vsw sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 d2 d2 vsw vsw sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

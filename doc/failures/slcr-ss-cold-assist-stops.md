@@ -23,5 +23,8 @@ Neither deck is paused and resumed anywhere, so that is not the cause.
 - rshunt 1e12 and a start from power-on (uic) for the wake deck: no change at the hold's end.
 
 ## Fix
-Open. The rows tr_rise, vo_undershoot, vo_overshoot, wake and wake_charged_cin stay on
-signoff/pending at ss_cold with these runs as their reason.
+For the load step: the hold's reset now waits for its ramp to discharge, so done stays high until
+the logic it resets has switched, and its output is a plain inverter (dly_hold-runt-done.md). load_step
+at ss_cold then reached its end: tR+ 8.71 us, undershoot 47.1 mV, overshoot 11.2 mV, 827 s of CPU.
+The wake from vo0 0.8 V at ss_cold still stopped at 341.2 us with that change, so its stop is not the
+hold's; it stays on signoff/pending.

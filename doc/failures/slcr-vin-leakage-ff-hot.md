@@ -1,18 +1,19 @@
-# slcr: at ff_hot the switches' leakage drains CIN faster than the source fills it
+# slcr: at ff_hot the VIN pin drained CIN faster than the source fills it
 
 ## What failed
 static at ff_hot, vS 0.5 V (signoff sim, the drawn comparators and reference extracted, the rest
-schematic): after the first harvest packet the regulator's VIN pin draws 280 nA at vIN 0.235 V. The
-source gives (0.5 - vIN) / 1 MOhm, 265 nA there, so CIN settles near 0.22 V, never reaches VMPP
-(0.295 V) again, and no further packet fires. measure.py refuses the cycle ("vIN cannot recharge"),
-and the harvest_corners, vo_low and vo_high rows at ff_hot have no figure. The same pin draws 7.8 nA
-at tt, vS 0.5 V and 5.2 nA at tt, vS 0.15 V.
+schematic): after the first harvest packet the regulator's VIN pin drew 280 nA at vIN 0.235 V. The
+source gives (0.5 - vIN) / 1 MOhm, 265 nA there, so CIN settled near 0.22 V, never reached VMPP
+(0.295 V) again, and no further packet fired. measure.py refused the cycle ("vIN cannot recharge"),
+and the harvest_corners, vo_low and vo_high rows at ff_hot had no figure.
 
 ## Cause
-Between packets MI stays on, so VIN reaches LXB through MI and the inductor's 5 Ohm, and MGB
-(600 um of hv NMOS, off) leaks from LXB to ground. At ff, 70 C that leakage is a few hundred nA.
+First put down to MI staying on between packets and MGB's off-leakage behind it; a look at the
+switches alone showed MGB leaking 1.1 nA there. The current went into zcd's disabled harvest front
+end: its hv protectors stayed on and VIN leaked through a clamped lv diode (zcd-vin-leakage.md).
 
 ## Fix
-Not made yet. MI would be turned on only from a packet's request to the end of its drain, which
-takes a request phase in ctl before the energize (the energize waits for MI sensed on already).
-The row stays on signoff/pending with this reason.
+The protectors' gates follow the front end's enable. The same static run at ff_hot, vS 0.5 V then
+gave vo 0.9697 to 1.0238 V and 98.1 % of the source's maximum, and its four mismatch samples
+0.9657 to 1.0260 V and 97.0 to 98.4 % (signoff sim, comparators and reference extracted, the rest
+schematic, 432 to 499 s of CPU a run).
