@@ -30,7 +30,7 @@ build/rtl/ctl.spice: build/rtl/ctl.json rtl/json2spice.py
 # drawn cells: one Magic script each, run in batch; the GDS is built, never committed
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "drawing $*"

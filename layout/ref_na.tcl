@@ -5,50 +5,11 @@ set out build/layout
 load ${cell}_build -force
 box values 0 0 0 0
 
-# geometry helpers, in um on the 5 nm grid
+# geometry helpers (layout/draw.tcl), in um on the 5 nm grid
 # Metal2 runs in vertical stubs from the terminals to the channel of their row, Metal3 in
 # horizontal tracks, Metal4 in vertical risers between channels and out to the long devices
 # and the capacitors.
-proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via1 with its Metal1 endcap along dir (v or h); the Metal2 stub carries the other
-proc via1 {x y dir} {
-    square via1 $x $y 0.1
-    if {$dir eq "v"} {
-        rect m1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-    } else {
-        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    }
-}
-
-proc via2 {x y} {
-    square via2 $x $y 0.1
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-}
-
-proc via3 {x y} {
-    square via3 $x $y 0.1
-    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-}
-
-# vertical Metal2 or Metal4 line of 0.2 um, long enough for the minimum area
-proc vline {layer x ya yb} {
-    set lo [expr {min($ya, $yb) - 0.145}]
-    set hi [expr {max($ya, $yb) + 0.145}]
-    if {$hi - $lo < 0.8} { set hi [expr {$lo + 0.8}] }
-    rect $layer [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # bands from the top: ring kind, signal side of a lone row (1 up, -1 down), segments of one
 # ring net each, and rows of devices; two rows face away from a tap strap between them. A
@@ -802,31 +763,6 @@ proc dummy_tie {name yr} {
     } else {
         rect m1 [expr {$x - $l / 2.0 - 0.32}] $y [expr {$x + $l / 2.0 + 0.32}] $yr
     }
-}
-
-# guard ring on a centre-line box, its diffusion widened to keep the thick-oxide marker wide
-proc ring {kind x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    if {$kind eq "n"} {
-        sg13g2::hvnwell_draw
-        rect nwell [expr {$x1 - 0.85}] [expr {$y1 - 0.85}] [expr {$x2 + 0.85}] [expr {$y2 + 0.85}]
-        set diff hvnsd
-    } else {
-        sg13g2::hvsubconn_guard_draw
-        set diff hvpsd
-    }
-    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
-        rect $diff [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
-    }
-}
-
-# tap strap across a ring, joined to its sides
-proc strap {kind x1 x2 y} {
-    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
-    set cont [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
-    rect $diff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect $cont [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
-    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # via1 to via3 stacked on a point, Metal2 and Metal3 pads large enough for their area
