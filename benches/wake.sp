@@ -11,9 +11,10 @@ Iload VOUT 0 20n
 * a long power-down: CIN has charged to the open-circuit voltage
 .ic v(VOUT)={vo0} v(VIN)={vs} v(VBAT)={vdd}
 * an operating point with PD high, where every latch is reset, starts the run; nanoamp branches need
-* abstol below 1 pA; 10 TOhm from every node to ground (rshunt) lets that operating point converge,
-* for at most 0.1 pA a node
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13 klu
+* abstol below 1 pA; 1 TOhm from every node to ground (rshunt), at most 1 pA a node, lets that
+* operating point converge at ss_cold with vO at 0.8 V, where 10 TOhm did not (the time to settle
+* does not move with a pA)
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e12 klu
 .tran 2n 1.5m 0 500n
 .save v(VOUT) v(VIN) v(LXA) v(LXB) v(XDUT.vmax) v(XDUT.bias_ok) v(XDUT.cld) v(XDUT.co) v(XDUT.cmpp)
 + v(XDUT.burst) i(v.xbrd.vl) v(PD)

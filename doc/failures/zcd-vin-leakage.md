@@ -12,5 +12,7 @@ The power switches themselves leak about 1 nA there (MGB off at ff 70 C, VDS 0.2
 
 ## Fix
 The protectors' gates are on the front end's enable, which is VOUTC while enabled: disabled, they
-cut the front end off VIN and LX. blk_zcd prints i_vin_off_na: 0.35 pA at tt, 38 pA at ff_hot; the
-trip voltages at tt and ff_hot are unchanged to 0.01 mV.
+cut the front end off VIN and LX, and three small clamps hold their sources at ground (left
+floating, the whole circuit's power-down operating point stopped converging at ss_cold). blk_zcd
+prints i_vin_off_na: 1.4 pA at tt, 0.15 nA at ff_hot; the trip voltages at tt and ff_hot are
+unchanged to 0.01 mV.
