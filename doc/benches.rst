@@ -69,8 +69,11 @@ and the packet larger, on the safe side.
 Each deck checks after every pause that its stop condition was met, and ends otherwise: ngspice
 starts the analysis again from the beginning when a run that failed is resumed.
 
-CPU of the last signoff run
----------------------------
+CPU of the last CI run
+----------------------
+
+From the decks' own ``cpu_s`` in the CI run of the clean clone (``bash .ci/run``); a run that stops
+with 'timestep too small' prints none.
 
 .. list-table::
    :header-rows: 1
@@ -82,31 +85,34 @@ CPU of the last signoff run
      - notes
    * - load_step
      - 3
-     - 1,037 (tt), 1,135 (ff_hot); ss_cold stopped after 692
-     - 643 (tt) and 851 (ff_hot) time points a microsecond in the burst; the 300 us before the step cost about 3,000 points
+     - 923 (tt), 1,007 (ff_hot); ss_cold stopped after 684
+     - 642 (tt) and 850 (ff_hot) time points a microsecond in the burst
    * - static
      - 30
-     - 348 to 467
-     - six runs reached their 8-minute limit (now 12) and three stopped at ss_cold
+     - 283 to 425 where they ended
+     - 19 ended; 9 at ss_cold and one each at tt and ff_hot stopped or started void (signoff/pending)
    * - wake
      - 10
-     - 114 to 121 from vo0 1.0 V; 717 (tt) and 899 (ff_hot) from vo0 0.8 V
-     - from vo0 0.8 V the assist's burst of about eight buck packets costs 17,000 points
+     - 125 to 242 from vo0 1.0 V; 651 to 850 from vo0 0.8 V
+     - from vo0 0.8 V the assist's burst of about eight buck packets is most of it; both ss_cold runs
+       from 0.8 V stopped
    * - idle
      - 1
-     - 719
+     - 636
      - two packets at VMPP, 8.5 ms in all
    * - tes
      - 3, and 3 for the planted fault
-     - 132 to 153
+     - 117 to 214
      - about 1,900 points in the packet
    * - ref_start
      - 12
-     - 6 to 11
+     - a few seconds each
      - ref_na and vmax_sel alone
 
-The whole ``signoff run signoff/slcr.toml`` took 45 minutes on 8 cores and about 330 CPU-minutes,
-with the drawn blocks' own configurations (2.5, 1 and 1 CPU-minutes), against CI's 30 minutes and
-240 CPU-minutes. Static is most of it: 30 runs of 6 to 8 minutes, each with a packet, an assist burst
-and about 4,000 points of ramps that place its phases. The overrun stays on signoff/pending
-(ci_budget).
+The rows of ``signoff run signoff/slcr.toml`` took 41.6 minutes of wall time on 8 cores (report.json,
+checks.spec.seconds), the planted fault 3 minutes more, and the whole CI run about 50 minutes. The 34
+whole-circuit runs that printed their CPU took 223 CPU-minutes; with the 13 that stopped without
+printing it (11 static, 2 wake) and ref_start's seconds, about 290 CPU-minutes, against
+CI's 30 minutes and 240 CPU-minutes. Static is most of it: 30 runs of 5 to 7 minutes, each with a
+packet, an assist burst and about 4,000 points of ramps that place its phases. The overrun stays on
+signoff/pending (ci_budget).

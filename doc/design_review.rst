@@ -22,9 +22,10 @@ until it exists.
      - 1 mA held after the rising step: assist mode falling back to idle bias at every CP_LD high
        lets each later load-dump cycle dip to 0.937 V, so tR+ never ends.
      - breaks tr_rise
-     - Assist mode holds until CP_LD has stayed high for t_hold (dly_hold, 35-65 us over the
+     - Assist mode holds until CP_LD has stayed high for t_hold (dly_hold, 35-66 us over the
        corners on the block bench, restarted by every CP_LD low); CP_LD keeps its burst bias
-       throughout.
+       throughout. done stays high until run has fallen and the ramp is discharged
+       (doc/failures/dly_hold-runt-done.md).
      - load_step holds 1 mA for 250 us and prints vo_cycle_min_v and assist_cycles; the logic's
        own bench (pending).
    * - R2
@@ -58,7 +59,8 @@ until it exists.
        rating.
      - breaks the function
      - dly_eb's VBATC path is hv only; zcd's inputs reach lv devices only through hv protectors
-       whose gates are on VOUTC.
+       whose gates are on the front end's enable (VOUTC while enabled; off while disabled, so VIN
+       no longer leaks into it, doc/failures/zcd-vin-leakage.md).
      - blk_dly_eb prints lv_peak_v (1.07-1.15 V); blk_drv prints lv_peak_v (at most 1.20 V).
    * - R6
      - ss_cold, vB 1.6 V: the zcd-to-switch chain runs 30-60 ns, so each buck packet would start

@@ -28,7 +28,8 @@ is low, held until CP_LD has stayed high for about 50 us.
 
 ## Results
 
-The figures below come from the last `signoff run signoff/slcr.toml` (its spec/table.md), with the
+The figures below come from the last CI run's `signoff run signoff/slcr.toml` (its spec/table.md and
+the runs' own printouts), with the
 three drawn blocks (hcmp_n, hcmp_p, ref_na) simulated as their extracted netlists and every other
 block in transistors from its schematic with estimated wire loads, the logic as synthesised sg13g2
 cells. The drawn blocks' own rows come from `signoff run signoff/hcmp_n.toml`, `hcmp_p.toml` and
@@ -37,18 +38,19 @@ it costs; `signoff/pending` lists every open item with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| tr_rise: tR+ after the 1 mA step | at most 25 us | 8.87 us | run stops | 9.29 us | open at ss_cold |
+| tr_rise: tR+ after the 1 mA step | at most 25 us | 8.86 us | run stops | 9.29 us | open at ss_cold |
 | vo_undershoot | at most 150 mV | 48.7 mV | run stops | 51.6 mV | open at ss_cold |
 | vo_overshoot | at most 150 mV | 11.6 mV | run stops | 4.9 mV | open at ss_cold |
-| vo_low: lowest vO at 20 nA (vS 0.15 / 0.5 V) | at least 0.95 V | 0.9703 / 0.9703 V | 0.9705 V / run stops | no harvest cycle | open at ss_cold and ff_hot |
-| vo_high: highest vO at 20 nA (vS 0.15 / 0.5 V) | at most 1.05 V | 1.0171 / 1.0273 V | 1.0151 V / run stops | no harvest cycle | open at ss_cold and ff_hot |
-| vo_low_mismatch, vo_high_mismatch (4 samples) | as above | 0.9663 to 1.0303 V where runs ended | 0.9666 to 1.0374 V where runs ended | no harvest cycle | open |
-| harvest_corners: source power over its maximum | at least 80 % | 91.2 / 98.0 % | 85.5 % / run stops | no harvest cycle | open at ss_cold and ff_hot |
+| vo_low: lowest vO at 20 nA (vS 0.15 / 0.5 V) | at least 0.95 V | 0.9703 / 0.9703 V | runs stop | 0.9697 / 0.9697 V | open at ss_cold |
+| vo_high: highest vO at 20 nA (vS 0.15 / 0.5 V) | at most 1.05 V | 1.0171 / 1.0272 V | runs stop | 1.0133 / 1.0238 V | open at ss_cold |
+| vo_low_mismatch, vo_high_mismatch (4 samples) | as above | 0.9663 to 1.0302 V, 7 of 8 samples | 1 of 8 samples ended (0.9695 / 1.0206 V) | 0.9657 to 1.0265 V, 7 of 8 samples | open |
+| harvest_corners: source power over its maximum | at least 80 % | 91.4 / 98.0 % | runs stop | 91.8 / 98.1 % | open at ss_cold |
 | harvest_tt | at least 90 % | 98.7 % | | | met |
 | tes: harvest energize time | 1.4 to 3.2 us | 2.20 us | 2.65 us | 1.80 us | met |
-| i_ctl: controller current at 20 nA | at most 30 nA | 27.4 nA | | | met |
-| i_pd: controller current in power-down | at most 5 nA | 4.58 nA | | | met |
-| wake: release to vO settled (vo0 0.8 / 1.0 V) | at most 1000 us | 108.2 / 99.9 us | run stops | 49.7 us (vo0 0.8 V) | open at ss_cold |
+| i_ctl: controller current at 20 nA | at most 30 nA | 27.6 nA | | | met |
+| i_pd: controller current in power-down | at most 5 nA | 4.67 nA | | | met |
+| wake: release to vO settled (vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | run stops / 224.0 us | 49.6 / 42.0 us | open at ss_cold |
+| wake_charged_cin (vS 0.5 V, vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | run stops / 224.0 us | (the row wake) | open at ss_cold |
 | ref_start, ref_start_voutc_low | at most 1000 us | 0.5 to 1.2 us over ramps, corners and VOUTC 0.8 / 1.0 V | | | met |
 | mpp_resume (own row) | at least 2 packets | 2 | | | met |
 | cp_ld_trip_fall (hcmp_n, extracted) | at least -30 mV | -8.93 mV | -8.77 mV | -9.37 mV | met |
@@ -56,10 +58,11 @@ it costs; `signoff/pending` lists every open item with its reason.
 | ref_na_start (ref_na, extracted) | at most 1000 us | 100.1 us | 227.4 us | 42.1 us | met |
 | model_tr_rise, logic_bench, logic_reset, logic_slack, logic_route | | not built | | | open |
 
-At ss_cold the whole-circuit runs stop with 'timestep too small' where the assist hold's timer trips
-(doc/failures/slcr-ss-cold-assist-stops.md). At ff_hot the VIN pin draws 280 nA through MI, the
-inductor and MGB's leakage, so CIN never recharges to VMPP after a packet and harvesting stops
-(doc/failures/slcr-vin-leakage-ff-hot.md); that is a fault of the design, not of the bench.
+At ss_cold the load step and the wake from 0.8 V stop with 'timestep too small' where the assist
+hold's timer trips (doc/failures/slcr-ss-cold-assist-stops.md); the timer's own faults found on the
+way are mended (doc/failures/dly_hold-runt-done.md), the stop is not. At ff_hot the disabled zero-current
+detector used to draw 290 nA from VIN, more than the source gives, so harvesting stopped after one
+packet; its protectors now follow its enable (doc/failures/zcd-vin-leakage.md).
 
 ![load step at tt](doc/plots/load_step_tt.png)
 
