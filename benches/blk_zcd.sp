@@ -27,12 +27,12 @@ Rbf lxb_f_src lxb_f 1
 XBS en sel1 0 0 lxb_s zc_bs voutc 0 zcd
 XBF en sel1 0 0 lxb_f zc_bf voutc 0 zcd
 
-* next stage
 * disabled, between harvest packets: MI on, so LXA and LXB sit at vIN; VIN through an ammeter
 Vino vino_src 0 0.25
 Vainoff vino_src vino 0
 XOFF 0 0 vino vino vino zc_off voutc 0 zcd
 
+* next stage
 XL1 n1 zc_hs voutc 0 sg13g2_inv_1
 XL2 n2 zc_hf voutc 0 sg13g2_inv_1
 XL3 n3 zc_bs voutc 0 sg13g2_inv_1
