@@ -1,0 +1,45 @@
+# logic: MI pulsed on as assist starts, with MOI 0.5 ns behind it
+
+## What failed
+The logic bench (`make logic`) misses the 5 ns dead time between MI and MOI when the logic starts
+with CP_LD low, as in a wake from vO below 0.97 V. en_mi rises with ok (bias_ok high, PD low) and
+falls again once the assist latch is set: 0.35 ns later, or 1.7 ns later when the mutex first grants
+a harvest request from a charged CIN and CP_LD aborts that packet at once. The driver still turns MI
+on for that long, 5 ns later, and MOI's enable has been given in the meantime, so MI turns off only
+0.5 ns before MOI turns on (0.64 ns on the synthesised netlist).
+
+| case | RTL | synthesised netlist |
+|---|---|---|
+| bias_ok rises with CP_LD low, CIN charged | miss | miss |
+| bias_ok rises with CP_LD low, CIN below VMPP | passes (0.35 ns pulse, under the driver's 0.5 ns) | miss |
+| PD release against CP_LD fall, 401 offsets of -10 to +10 ns | 271 misses (-10 to +3.5 ns) | 248 misses |
+
+## Cause
+en_moi waits for mi_on to fall, and drv reads mi_on as en_mi or MI's gate high. A turn-on that is
+still inside the driver when en_mi falls is in neither, so an enable pulse shorter than the driver's
+delay reaches MI's gate after MOI has been enabled. In the bench's model the two switches miss each
+other only by the sense delay; in silicon they overlap wherever MOI turns on faster than MI turns off.
+
+The same path opens at the end of the assist hold, if CP_LD falls while MI's turn-on is on its way.
+There the hold cell keeps assist from setting again until its done has fallen, 16 to 44 ns after run
+(blk_dly_hold at ff_hot, tt and ss_cold, schematic, VOUTC 1.0 V). That is longer than MOI's turn-off
+plus MI's turn-on in the model (10.5 ns), so the sweep "hold end against CP_LD fall" passes. With a
+done that fell 8 ns after run, as in the cell's earlier design, 195 of its 1201 offsets missed.
+
+## Fix (proposed, ctl unchanged)
+Let each turn-on finish before its enable can be withdrawn, and keep MOI's enable off while en_mi is
+high:
+
+```systemverilog
+  assign en_mi  = ok & ((~assist & ~moi_on) | mi_pending);
+  assign en_moi = ok & ((assist & ~mi_on & ~en_mi) | moi_pending);
+
+  sr_latch u_mi_pending (.s(en_mi & ~mi_gate), .r(mi_gate | rst), .q(mi_pending));
+  sr_latch u_moi_pending (.s(en_moi & ~moi_gate), .r(moi_gate | rst), .q(moi_pending));
+```
+
+mi_gate and moi_gate are the gates' sensed states without the enables, which drv already forms
+(the inverses of its mi_off and moi_off nodes) and would bring out as two more outputs. Once a gate
+is sensed on, mi_on or moi_on covers the rest of its turn-off. Power-down still drops both enables at
+once through ok. On a copy of ctl with this change, and ctl_env feeding the two inputs from the
+switch states, the bench gave 0 misses in 24,239 checks on the RTL and on its synthesised netlist.
