@@ -244,6 +244,7 @@ module logic_tb;
   string group;
   int group_cases, group_failed_cases, group_printed;
   bit group_quiet;
+  string first_miss, last_miss;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -276,6 +277,7 @@ module logic_tb;
 
   task automatic end_group();
     $display("%-40s %5d cases, %4d with a miss", group, group_cases, group_failed_cases);
+    if (group_quiet && group_failed_cases > 0) $display("  misses from '%s' to '%s'", first_miss, last_miss);
   endtask
 
   // ---------------------------------------------------------------------------------------------
@@ -308,7 +310,11 @@ module logic_tb;
 
   task automatic end_case();
     check_hazards();
-    if (case_failures > 0) group_failed_cases++;
+    if (case_failures > 0) begin
+      if (group_failed_cases == 0) first_miss = case_name;
+      last_miss = case_name;
+      group_failed_cases++;
+    end
     cld = 1'b1;
     cmpp = 1'b0;
     pd = 1'b1;

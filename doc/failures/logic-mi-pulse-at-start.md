@@ -12,7 +12,7 @@ on for that long, 5 ns later, and MOI's enable has been given in the meantime, s
 |---|---|---|
 | bias_ok rises with CP_LD low, CIN charged | miss | miss |
 | bias_ok rises with CP_LD low, CIN below VMPP | passes (0.35 ns pulse, under the driver's 0.5 ns) | miss |
-| PD release against CP_LD fall, 401 offsets of -10 to +10 ns | 271 misses (-10 to +3.5 ns) | 248 misses |
+| PD release against CP_LD fall, 401 offsets of -10 to +10 ns | 271 misses (-10 to +3.5 ns) | 248 misses (-10 to +2.35 ns) |
 
 ## Cause
 en_moi waits for mi_on to fall, and drv reads mi_on as en_mi or MI's gate high. A turn-on that is
