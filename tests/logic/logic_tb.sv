@@ -168,14 +168,13 @@ module logic_tb;
 
   // edges of the current case
   int n_harvest, n_mb_harvest, n_mob_harvest, n_buck, n_mi_edges, n_moi_edges, n_burst_edges;
-  realtime t_energize_h, t_drain_h, t_drain_h_end, t_mgb_on, t_harvest_mgb_off, t_mb_on, t_mob_on, t_mob_off;
-  realtime t_mi_off, t_mi_on, t_moi_on, t_moi_off, t_burst_on, t_burst_off, t_buck;
+  realtime t_energize_h, t_drain_h_end, t_mgb_on, t_harvest_mgb_off, t_mb_on, t_mob_off;
+  realtime t_mi_off, t_mi_on, t_moi_on, t_moi_off, t_burst_on, t_burst_off;
   real il_mob_off;
   real buck_energize;      // MB on to MGB on, ns
   bit mgb_harvest;
 
   always @(posedge energize_h) begin n_harvest++; t_energize_h = $realtime; end
-  always @(posedge drain_h) t_drain_h = $realtime;
   always @(negedge drain_h) t_drain_h_end = $realtime;
   always @(posedge mgb) begin
     t_mgb_on = $realtime;
@@ -186,9 +185,9 @@ module logic_tb;
   always @(posedge mb) begin
     t_mb_on = $realtime;
     if (drain_h === 1'b1) n_mb_harvest++;
-    if (energize_b === 1'b1) begin n_buck++; t_buck = $realtime; end
+    if (energize_b === 1'b1) n_buck++;
   end
-  always @(posedge mob) begin t_mob_on = $realtime; if (drain_h === 1'b1) n_mob_harvest++; end
+  always @(posedge mob) if (drain_h === 1'b1) n_mob_harvest++;
   always @(negedge mob) begin t_mob_off = $realtime; settle_il(); il_mob_off = il; end
   always @(mi) begin n_mi_edges++; if (mi === 1'b1) t_mi_on = $realtime; else t_mi_off = $realtime; end
   always @(moi) begin n_moi_edges++; if (moi === 1'b1) t_moi_on = $realtime; else t_moi_off = $realtime; end
@@ -218,12 +217,10 @@ module logic_tb;
     n_moi_edges = 0;
     n_burst_edges = 0;
     t_energize_h = -1;
-    t_drain_h = -1;
     t_drain_h_end = -1;
     t_mgb_on = -1;
     t_harvest_mgb_off = -1;
     t_mb_on = -1;
-    t_mob_on = -1;
     t_mob_off = -1;
     t_mi_on = -1;
     t_mi_off = -1;
@@ -231,7 +228,6 @@ module logic_tb;
     t_moi_off = -1;
     t_burst_on = -1;
     t_burst_off = -1;
-    t_buck = -1;
     il_mob_off = 0.0;
     buck_energize = 0.0;
   endtask
