@@ -1,4 +1,4 @@
-* load_step: 20 nA to 1 mA after bias_ok, held for five load-dump cycles, back to 20 nA; prints tR+, undershoot, overshoot, cycle minima, burst points a microsecond, cpu_s
+* load_step: 20 nA to 1 mA after bias_ok, held for five load-dump cycles, back to 20 nA; prints tR+, undershoot, overshoot, cycle minima, burst points a microsecond, the lv boundary peak, cpu_s
 .include ../cells/slcr.spice
 .include board.spice
 
@@ -23,6 +23,13 @@ Iload VOUT 0 pwl(0 20n {t_step} 20n {t_step+100n} 1m {t_step+t_hold} 1m {t_step+
 .tran 2n {t_step+t_hold+t_after} 0 100n
 .save v(VOUT) v(VIN) v(LXA) v(LXB) i(v.xbrd.vl) v(XDUT.vmax) v(XDUT.cld) v(XDUT.co) v(XDUT.cmpp)
 + v(XDUT.burst) v(XDUT.zc) v(XDUT.bias_ok) v(XDUT.g_mgb) v(XDUT.g_mb)
+* the lv boundary nodes and the lv rail, for their peak (measure.lv_peak)
+.save v(VOUTC) v(XDUT.xeb.en) v(XDUT.xzcd.en_h) v(XDUT.xzcd.en_b) v(XDUT.xhold.vx) v(XDUT.xhold.u)
++ v(XDUT.xhold.pr) v(XDUT.xra.vx) v(XDUT.xra.u) v(XDUT.xra.pr) v(XDUT.xzcd.xfeh.s0)
++ v(XDUT.xzcd.xfeh.s1) v(XDUT.xzcd.xfeh.s2) v(XDUT.xzcd.xfeb.s0) v(XDUT.xzcd.xfeb.s1)
++ v(XDUT.xzcd.xfeb.s2) v(XDUT.en_mi) v(XDUT.xdrv.en_mi_n) v(XDUT.en_moi) v(XDUT.xdrv.en_moi_n)
++ v(XDUT.en_mgb) v(XDUT.xdrv.en_mgb_n) v(XDUT.en_mb) v(XDUT.xdrv.en_mb_n) v(XDUT.en_mob)
++ v(XDUT.xdrv.en_mob_n) v(XDUT.en_md) v(XDUT.xdrv.en_md_n)
 
 .control
 run

@@ -23,6 +23,17 @@ PD_SETTLE = 2e-3
 PD_AVERAGE = 0.9e-3
 RAIL_MARGIN = 0.3
 PACKET_LEAD = 0.1e-6
+# nodes where an lv device meets an hv one (hold and re-arm timers, dly_eb's enable, zcd's two
+# front ends and their enables, the six up-shifters' inputs) and the lv rail: every whole-circuit deck saves them, and
+# none may rise above the lv devices' 1.2 V rating plus 10 % (the design review's R5)
+LV_LIMIT = 1.32
+LV_BOUNDARY = (
+    ["voutc", "xdut.xeb.en", "xdut.xzcd.en_h", "xdut.xzcd.en_b"]
+    + [f"xdut.{timer}.{node}" for timer in ("xhold", "xra") for node in ("vx", "u", "pr")]
+    + [f"xdut.xzcd.{front}.{node}" for front in ("xfeh", "xfeb") for node in ("s0", "s1", "s2")]
+    + [f"xdut.{prefix}en_{switch}{suffix}" for switch in ("mi", "moi", "mgb", "mb", "mob", "md")
+       for prefix, suffix in (("", ""), ("xdrv.", "_n"))]
+)
 
 
 class MeasureError(Exception):
@@ -491,6 +502,23 @@ def figures_idle(columns, values):
     return figures
 
 
+def lv_peak(columns, nodes=LV_BOUNDARY, limit=LV_LIMIT):
+    """Highest voltage on any of the lv boundary nodes over the run; a run above the limit fails."""
+    peak, where = None, None
+    for node in nodes:
+        values = vector(columns, f"v({node})")
+        if not values:
+            raise MeasureError(f"v({node}) holds no values")
+        high = max(values)
+        if peak is None or high > peak:
+            peak, where = high, node
+    if peak is None:
+        raise MeasureError("no lv boundary node is listed")
+    if peak > limit:
+        raise MeasureError(f"v({where}) reaches {peak:.4g} V, above the lv devices' {limit} V")
+    return peak
+
+
 BENCHES = {
     "load_step": (figures_load_step, ["t_step_s", "t_fall_s"]),
     "tes": (figures_tes, []),
@@ -516,6 +544,7 @@ def main(argv=None):
             function, names = BENCHES[bench]
             columns = read_raw(os.path.join(folder, f"{bench}.raw"))
             figures = function(columns, log_values(log_path, names))
+            figures["lv_peak_v"] = lv_peak(columns)
     except MeasureError as error:
         print(f"measure.py {bench}: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* static: 20 nA load; vO's extremes from the phases that make them, a harvest packet landing just under CP_O's rising trip and vO's fall onto CP_LD's falling trip with the assist after it; prints vo_min_v, vo_max_v, p_teg_pct, assist_entries, cpu_s
+* static: 20 nA load; vO's extremes from the phases that make them, a harvest packet landing just under CP_O's rising trip and vO's fall onto CP_LD's falling trip with the assist after it; prints vo_min_v, vo_max_v, p_teg_pct, assist_entries, the lv boundary peak, cpu_s
 .include ../cells/slcr.spice
 .include board.spice
 
@@ -21,6 +21,13 @@ Iset_vin 0 VIN pwl(0 0 1 0)
 .tran 2n 20m 0 1u
 .save v(VOUT) v(VIN) i(v.xbrd.vain) v(XDUT.burst) v(XDUT.bias_ok) v(XDUT.co) v(XDUT.cld) v(XDUT.cmpp)
 + v(XDUT.g_mgb) v(XDUT.zc) v(xbrd.teg) v(VREFLD)
+* the lv boundary nodes and the lv rail, for their peak (measure.lv_peak)
+.save v(VOUTC) v(XDUT.xeb.en) v(XDUT.xzcd.en_h) v(XDUT.xzcd.en_b) v(XDUT.xhold.vx) v(XDUT.xhold.u)
++ v(XDUT.xhold.pr) v(XDUT.xra.vx) v(XDUT.xra.u) v(XDUT.xra.pr) v(XDUT.xzcd.xfeh.s0)
++ v(XDUT.xzcd.xfeh.s1) v(XDUT.xzcd.xfeh.s2) v(XDUT.xzcd.xfeb.s0) v(XDUT.xzcd.xfeb.s1)
++ v(XDUT.xzcd.xfeb.s2) v(XDUT.en_mi) v(XDUT.xdrv.en_mi_n) v(XDUT.en_moi) v(XDUT.xdrv.en_moi_n)
++ v(XDUT.en_mgb) v(XDUT.xdrv.en_mgb_n) v(XDUT.en_mb) v(XDUT.xdrv.en_mb_n) v(XDUT.en_mob)
++ v(XDUT.xdrv.en_mob_n) v(XDUT.en_md) v(XDUT.xdrv.en_md_n)
 
 .control
 * a run that fails to converge ends here: each stop condition is checked after its resume, since a

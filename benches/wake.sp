@@ -1,4 +1,4 @@
-* wake: power-down released with vO at vo0 and CIN charged to vS; prints the time until vO settles in its window, vO's peak, cpu_s
+* wake: power-down released with vO at vo0 and CIN charged to vS; prints the time until vO settles in its window, vO's peak, the lv boundary peak, cpu_s
 .include ../cells/slcr.spice
 .include board.spice
 
@@ -18,6 +18,13 @@ Iload VOUT 0 20n
 .tran 2n 1.5m 0 500n
 .save v(VOUT) v(VIN) v(LXA) v(LXB) v(XDUT.vmax) v(XDUT.bias_ok) v(XDUT.cld) v(XDUT.co) v(XDUT.cmpp)
 + v(XDUT.burst) i(v.xbrd.vl) v(PD)
+* the lv boundary nodes and the lv rail, for their peak (measure.lv_peak)
+.save v(VOUTC) v(XDUT.xeb.en) v(XDUT.xzcd.en_h) v(XDUT.xzcd.en_b) v(XDUT.xhold.vx) v(XDUT.xhold.u)
++ v(XDUT.xhold.pr) v(XDUT.xra.vx) v(XDUT.xra.u) v(XDUT.xra.pr) v(XDUT.xzcd.xfeh.s0)
++ v(XDUT.xzcd.xfeh.s1) v(XDUT.xzcd.xfeh.s2) v(XDUT.xzcd.xfeb.s0) v(XDUT.xzcd.xfeb.s1)
++ v(XDUT.xzcd.xfeb.s2) v(XDUT.en_mi) v(XDUT.xdrv.en_mi_n) v(XDUT.en_moi) v(XDUT.xdrv.en_moi_n)
++ v(XDUT.en_mgb) v(XDUT.xdrv.en_mgb_n) v(XDUT.en_mb) v(XDUT.xdrv.en_mb_n) v(XDUT.en_mob)
++ v(XDUT.xdrv.en_mob_n) v(XDUT.en_md) v(XDUT.xdrv.en_md_n)
 
 .control
 * a run that fails to converge ends here: each stop condition is checked after its resume

@@ -381,6 +381,38 @@ class TesTest(unittest.TestCase):
             measure.figures_tes(columns, {})
 
 
+class LvPeakTest(unittest.TestCase):
+    def columns(self, peaks):
+        return {f"v({node})": [0.0, peak, 0.5] for node, peak in peaks.items()}
+
+    def test_known_peak(self):
+        print("peak of the lv boundary nodes")
+        nodes = ("a", "b")
+        self.assertAlmostEqual(measure.lv_peak(self.columns({"a": 1.1, "b": 1.25}), nodes), 1.25)
+        self.assertAlmostEqual(measure.lv_peak(self.columns({"a": 1.25, "b": 1.1}), nodes), 1.25)
+
+    def test_peak_above_the_rating_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lv_peak(self.columns({"a": 1.0, "b": 1.33}), ("a", "b"))
+        with self.assertRaises(measure.MeasureError):
+            measure.lv_peak(self.columns({"a": 2.64, "b": 1.0}), ("a", "b"))
+
+    def test_missing_or_empty_node_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lv_peak(self.columns({"a": 1.0}), ("a", "b"))
+        with self.assertRaises(measure.MeasureError):
+            measure.lv_peak({"v(a)": [0.5], "v(b)": []}, ("a", "b"))
+        with self.assertRaises(measure.MeasureError):
+            measure.lv_peak({}, ())
+
+    def test_every_whole_circuit_deck_saves_the_boundary(self):
+        for bench in measure.BENCHES:
+            with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+                text = handle.read().lower()
+            for node in measure.LV_BOUNDARY:
+                self.assertIn(f"v({node})", text, f"{bench}.sp does not save v({node})")
+
+
 class FilesTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
