@@ -26,9 +26,9 @@ There the hold cell keeps assist from setting again until its done has fallen, 1
 plus MI's turn-on in the model (10.5 ns), so the sweep "hold end against CP_LD fall" passes. With a
 done that fell 8 ns after run, as in the cell's earlier design, 195 of its 1201 offsets missed.
 
-## Fix (proposed, ctl unchanged)
-Let each turn-on finish before its enable can be withdrawn, and keep MOI's enable off while en_mi is
-high:
+## Fix
+Each turn-on of MI or MOI now runs until its gate is sensed on, and MOI's enable also waits for
+en_mi low:
 
 ```systemverilog
   assign en_mi  = ok & ((~assist & ~moi_on) | mi_pending);
@@ -38,8 +38,15 @@ high:
   sr_latch u_moi_pending (.s(en_moi & ~moi_gate), .r(moi_gate | rst), .q(moi_pending));
 ```
 
-mi_gate and moi_gate are the gates' sensed states without the enables, which drv already forms
-(the inverses of its mi_off and moi_off nodes) and would bring out as two more outputs. Once a gate
-is sensed on, mi_on or moi_on covers the rest of its turn-off. Power-down still drops both enables at
-once through ok. On a copy of ctl with this change, and ctl_env feeding the two inputs from the
-switch states, the bench gave 0 misses in 24,239 checks on the RTL and on its synthesised netlist.
+mi_gate and moi_gate are the gates' sensed states without the enables: drv brings them out as two
+more outputs, an hv inverter each after its mi_off and moi_off nodes (blk_drv prints gate_mi_ns and
+gate_moi_ns, the sense delay from the gate's half swing: 0.53 and 0.73 ns at tt, 0.88 and 1.15 ns at
+ss_cold, 0.34 and 0.52 ns at ff_hot, schematic). Once a gate is sensed on, mi_on or moi_on covers the
+rest of its turn-off. Power-down still drops both enables at once through ok.
+
+A smaller change in ctl alone, MI held off while CP_LD is low and no packet is in flight, was tried
+first: it deadlocks when the mutex grants a harvest request at the start (MI never turns on, so the
+packet never starts and never releases the mutex) and still left 350 misses.
+
+With the fix the bench gives 0 misses in 48,478 checks (24,239 each on the RTL and on its synthesised
+netlist).
