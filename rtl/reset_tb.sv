@@ -6,7 +6,8 @@ module reset_tb;
   localparam int SEED = 20261;
 
   logic pd;
-  logic bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on;
+  logic bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
+        moi_gate;
   wire en_mi, en_moi, en_mgb, en_mb, en_mob, en_md, es_start, ra_start, eb_start;
   wire hold_run, zcd_en, zcd_sel, burst;
 
@@ -16,13 +17,13 @@ module reset_tb;
                          hold_run, zcd_en, zcd_sel, burst};
   string names[13] = '{"burst", "zcd_sel", "zcd_en", "hold_run", "eb_start", "ra_start", "es_start",
                        "en_md", "en_mob", "en_mb", "en_mgb", "en_moi", "en_mi"};
-  wire [10:0] latches = {dut.\u_energize.u_q .Y, dut.\u_drain.u_q .Y, dut.\u_rearm.u_q .Y,
+  wire [12:0] latches = {dut.\u_mi_pending.u_q .Y, dut.\u_moi_pending.u_q .Y, dut.\u_energize.u_q .Y, dut.\u_drain.u_q .Y, dut.\u_rearm.u_q .Y,
                          dut.\u_to_battery.u_q .Y, dut.\u_mpp_settled.u_q .Y, dut.\u_assist.u_q .Y,
                          dut.\u_b_energize.u_q .Y, dut.\u_b_drain.u_q .Y, dut.\u_zc_armed.u_q .Y,
                          dut.\u_mutex.u_a .Y, dut.\u_mutex.u_b .Y};
 
   logic [12:0] unknown_seen = '0;
-  logic [10:0] latches_seen = '0;
+  logic [12:0] latches_seen = '0;
   integer seed = SEED;
   integer checks = 0;
 
@@ -46,6 +47,10 @@ module reset_tb;
 
   // Make every latch and the mutex unknown again, whatever reset did before.
   task automatic scramble();
+    force dut.\u_mi_pending.u_q .Y = 1'bx;
+    force dut.\u_mi_pending.u_qn .Y = 1'bx;
+    force dut.\u_moi_pending.u_q .Y = 1'bx;
+    force dut.\u_moi_pending.u_qn .Y = 1'bx;
     force dut.\u_energize.u_q .Y = 1'bx;
     force dut.\u_energize.u_qn .Y = 1'bx;
     force dut.\u_drain.u_q .Y = 1'bx;
@@ -67,6 +72,10 @@ module reset_tb;
     force dut.\u_mutex.u_a .Y = 1'bx;
     force dut.\u_mutex.u_b .Y = 1'bx;
     #1;
+    release dut.\u_mi_pending.u_q .Y;
+    release dut.\u_mi_pending.u_qn .Y;
+    release dut.\u_moi_pending.u_q .Y;
+    release dut.\u_moi_pending.u_qn .Y;
     release dut.\u_energize.u_q .Y;
     release dut.\u_energize.u_qn .Y;
     release dut.\u_drain.u_q .Y;
@@ -90,9 +99,10 @@ module reset_tb;
   endtask
 
   // Apply one reset from an unknown state and note what is still unknown.
-  task automatic reset_with(input logic power_down, input logic [10:0] others);
+  task automatic reset_with(input logic power_down, input logic [12:0] others);
     pd = power_down;
-    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on} = others;
+    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
+     moi_gate} = others;
     if (!power_down) bias_ok = 1'b0;
     scramble();
     #10;
@@ -102,22 +112,24 @@ module reset_tb;
   initial begin
     // latches as they power up, with every input known and reset released
     pd = 1'b0;
-    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on} = 11'b10100000010;
+    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
+     moi_gate} = 13'b1010000001010;
     #10;
     $display("unknown_before_reset = %0d", unknown_now());
 
     // PD at fixed and random input values
-    reset_with(1'b1, 11'b00000000000);
-    reset_with(1'b1, 11'b11111111111);
-    reset_with(1'b1, 11'b10101010101);
-    reset_with(1'b1, 11'b01010101010);
-    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b1, 11'($random(seed)));
+    reset_with(1'b1, 13'b0000000000000);
+    reset_with(1'b1, 13'b1111111111111);
+    reset_with(1'b1, 13'b1010101010101);
+    reset_with(1'b1, 13'b0101010101010);
+    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b1, 13'($random(seed)));
 
     // bias_ok low with PD released, at random input values
-    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b0, 11'($random(seed)));
+    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b0, 13'($random(seed)));
 
     // release into a quiet state: bias up, vO in its window, MI on
-    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on} = 11'b10100000010;
+    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
+     moi_gate} = 13'b1010000001010;
     #10;
     pd = 1'b0;
     #10;
