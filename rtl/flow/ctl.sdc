@@ -181,6 +181,20 @@ ctl_cut u_b_drain.u_qn/A u_b_energize
 ctl_cut u_b_drain.u_q/A u_zc_armed
 # no buck packet in flight enables the end of assist; hold_done ends it
 ctl_cut u_assist.u_q/A {u_b_energize u_b_drain}
+# a pending turn-on of MI or MOI holds its enable, and through it its own set, until its gate is
+# sensed on: the state only holds, so its arcs into the enable's gates are cut, and the enable's
+# events (assist, the senses, pd, bias_ok) keep theirs
+foreach latch {u_mi_pending u_moi_pending} {
+  foreach pin [get_pins -of_objects [get_nets [ctl_net $latch.u_q/Y]]] {
+    if {[get_property $pin direction] != "input"} {
+      continue
+    }
+    set cell [get_full_name [get_cells -of_objects $pin]]
+    if {$cell != "$latch.u_qn"} {
+      ctl_disable $cell [get_property $pin lib_pin_name]
+    }
+  }
+}
 # assist holds its own request and masks the harvest's
 ctl_cut u_mutex.u_b/A u_assist
 ctl_cut u_mutex.u_a/A u_assist
