@@ -1,4 +1,4 @@
-* blk_drv: drv driving pwr through every enable state the logic uses; prints tpd_*_ns, dead_*_ns, turn_ns, lsu_delay_ns, i_static_na, e_cycle_pj, lv_peak_v, mi_on_ok, moi_on_ok, gate_*_ns, cpu_s
+* blk_drv: drv driving pwr through every enable state the logic uses; prints tpd_*_ns, dead_*_ns, turn_ns, lsu_delay_ns, i_static_na, e_cycle_pj, lv_peak_v, mi_on_ok, moi_on_ok, gate_mi_ns, cpu_s
 
 .param voutc_v=1.0
 
@@ -63,12 +63,11 @@ XLS2 ls_out_n ls_o2 vmax2 0 drv_inv wn=2u wp=4u
 
 * block under test, its real load, and the logic reading the sense outputs
 Xdut en_mi en_moi en_mgb en_mb en_mob en_md g_mi g_moi g_mgb g_mb g_mob g_md mi_on moi_on
-+ mi_gate moi_gate vmax_d voutc_d 0 drv
++ mi_gate vmax_d voutc_d 0 drv
 Xpwr vin lxa lxb vout vbat p_mi p_moi p_mgb p_mb p_mob p_md vmax 0 pwr
 XL1 mi_on_b mi_on voutc 0 sg13g2_inv_1
 XL2 moi_on_b moi_on voutc 0 sg13g2_inv_1
 XL3 mi_gate_b mi_gate voutc 0 sg13g2_inv_1
-XL4 moi_gate_b moi_gate voutc 0 sg13g2_inv_1
 
 * ammeters on the gate lines: the floating well of MOB relaxes for milliseconds after each
 * LXB swing and moves MOB's gate charge; that load current is taken out of drv's own draw
@@ -83,7 +82,7 @@ Va_md g_md p_md 0
 .options method=gear reltol=1e-4 gmin=1e-15
 .tran 1n 44000n 0 10n
 .save v(en_mi) v(en_moi) v(en_mgb) v(en_mb) v(en_mob) v(en_md)
-+ v(g_mi) v(g_moi) v(g_mgb) v(g_mb) v(g_mob) v(g_md) v(mi_on) v(moi_on) v(mi_gate) v(moi_gate)
++ v(g_mi) v(g_moi) v(g_mgb) v(g_mb) v(g_mob) v(g_md) v(mi_on) v(moi_on) v(mi_gate)
 + v(oc_s) v(vmax) v(vmax_d) v(voutc) v(vbat) v(vout) i(vam_vmax) i(vam_voutc)
 + i(va_mi) i(va_moi) i(va_mgb) i(va_mb) i(va_mob) i(va_md)
 + v(ls_in) v(ls_out) v(ls_out_n) v(vmax2) v(voutc2) v(ls_in_n)
@@ -162,13 +161,10 @@ meas tran c2 when vsg_moi=0.4 fall=1
 meas tran d2 when v(moi_on)=$&vo_half fall=1
 let sense_mi_ns = (d1-c1)*1e9
 let sense_moi_ns = (d2-c2)*1e9
-* gate-only senses: from the gate's half swing at turn-on to the sense output's
+* gate-only sense of MI: from the gate's half swing at turn-on to the sense output's
 meas tran e1 when v(g_mi)=$&vm_half rise=1
 meas tran f1 when v(mi_gate)=$&vo_half rise=1
-meas tran e2 when v(g_moi)=$&vm_half fall=1
-meas tran f2 when v(moi_gate)=$&vo_half rise=1
 let gate_mi_ns = (f1-e1)*1e9
-let gate_moi_ns = (f2-e2)*1e9
 
 * static current from vmax and VOUTC over the fourth microsecond of each held state (the lv drains
 * under the cascodes creep up for microseconds), less what a high gate line passes on to pwr
@@ -268,7 +264,7 @@ print tpd_mi_on_ns tpd_mi_off_ns tpd_moi_on_ns tpd_moi_off_ns tpd_mgb_on_ns tpd_
 print tpd_mb_on_ns tpd_mb_off_ns tpd_mob_on_ns tpd_mob_off_ns tpd_md_on_ns tpd_md_off_ns
 print dead_mgb_mb_ns dead_mb_mgb_ns dead_mgb_mob_ns dead_mob_mgb_ns turn_ns tpd_mgb_ho_ns tpd_mob_ho_ns
 print lsu_rise_ns lsu_fall_ns lsu_delay_ns
-print e_cycle_pj lv_peak_v mi_on_ok moi_on_ok sense_mi_ns sense_moi_ns gate_mi_ns gate_moi_ns
+print e_cycle_pj lv_peak_v mi_on_ok moi_on_ok sense_mi_ns sense_moi_ns gate_mi_ns
 
 print i_off_na i_mi_na i_mi_mgb_na i_mi_mob_na i_mi_mb_na i_moi_mb_na i_moi_na i_moi_mgb_na i_md_na
 print i_static_na

@@ -41,7 +41,7 @@ XMN out in gnd gnd sg13_hv_nmos w={wn} l=0.45u as={wn*0.34e-6} ad={wn*0.34e-6} p
 .ends drv_inv
 
 .subckt drv en_mi en_moi en_mgb en_mb en_mob en_md g_mi g_moi g_mgb g_mb g_mob g_md mi_on moi_on
-+ mi_gate moi_gate vmax voutc gnd
++ mi_gate vmax voutc gnd
 
 * up-shifters
 XLMI en_mi en_mi_n s_mi s_mi_n vmax voutc gnd drv_lsu
@@ -122,8 +122,6 @@ XSO4 moi_on en_moi_s voutc voutc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8
 XSO5 moi_on moi_off voutc voutc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSO6 moi_on en_moi_s moi_x gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSO7 moi_x moi_off gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* moi_gate = gate low alone
-XSO8 moi_off moi_gate voutc gnd drv_inv wn=1u wp=2u
 
 * wire loads
 XCw1 mgb_en 0 cparasitic c=3f
@@ -143,7 +141,6 @@ XCw12 moi_on 0 cparasitic c=5f
 XCw13 mi_off 0 cparasitic c=2f
 XCw14 moi_off 0 cparasitic c=2f
 XCw20 mi_gate 0 cparasitic c=3f
-XCw21 moi_gate 0 cparasitic c=3f
 XCw15 moi_lo 0 cparasitic c=2f
 XCw16 en_mi_s 0 cparasitic c=1f
 XCw17 en_moi_s 0 cparasitic c=1f

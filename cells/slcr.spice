@@ -22,13 +22,13 @@ XHOLD hold_run hold_done ib_hold VOUTC GND dly_hold
 XZCD zcd_en zcd_sel VIN LXA LXB zc VOUTC GND zcd
 
 * switching logic
-XCTL PD bias_ok co cld cmpp es_done ra_done eb_done hold_done zc mi_on moi_on mi_gate moi_gate
+XCTL PD bias_ok co cld cmpp es_done ra_done eb_done hold_done zc mi_on moi_on mi_gate
 + en_mi en_moi en_mgb en_mb en_mob en_md es_start ra_start eb_start hold_run zcd_en zcd_sel burst
 + VOUTC GND ctl
 
 * drivers and power stage
 XDRV en_mi en_moi en_mgb en_mb en_mob en_md g_mi g_moi g_mgb g_mb g_mob g_md mi_on moi_on
-+ mi_gate moi_gate vmax VOUTC GND drv
++ mi_gate vmax VOUTC GND drv
 XPWR VIN LXA LXB VOUT VBAT g_mi g_moi g_mgb g_mb g_mob g_md vmax GND pwr
 
 * wire loads between blocks

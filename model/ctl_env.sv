@@ -65,13 +65,13 @@ module ctl_env #(
   logic es_start, ra_start, eb_start, hold_run;
   logic es_done, ra_done, eb_done, hold_done;
   logic en_mi, en_moi, en_mgb, en_mb, en_mob, en_md;
-  logic mi_on, moi_on, mi_gate, moi_gate;
+  logic mi_on, moi_on, mi_gate;
   logic zcd_en, zc_delayed, zc_seen;
 
   ctl u_ctl (
     .pd, .bias_ok, .co, .cld, .cmpp,
     .es_done, .ra_done, .eb_done, .hold_done,
-    .zc(zc_seen), .mi_on, .moi_on, .mi_gate, .moi_gate,
+    .zc(zc_seen), .mi_on, .moi_on, .mi_gate,
     .en_mi, .en_moi, .en_mgb, .en_mb, .en_mob, .en_md,
     .es_start, .ra_start, .eb_start, .hold_run,
     .zcd_en, .zcd_sel, .burst
@@ -95,7 +95,6 @@ module ctl_env #(
   assign #(T_SENSE_NS) mi_on = en_mi | mi;
   assign #(T_SENSE_NS) moi_on = en_moi | moi;
   assign #(T_SENSE_NS) mi_gate = mi;
-  assign #(T_SENSE_NS) moi_gate = moi;
 
   // zcd: out high while disabled
   always @(zc) zc_delayed <= #(T_ZCD_NS) zc;

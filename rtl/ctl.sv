@@ -48,7 +48,6 @@ module ctl (
   input  logic mi_on,      // MI gate sensed high
   input  logic moi_on,     // MOI gate sensed low
   input  logic mi_gate,    // MI gate sensed high, without its enable
-  input  logic moi_gate,   // MOI gate sensed low, without its enable
   output logic en_mi,
   output logic en_moi,
   output logic en_mgb,
@@ -70,7 +69,7 @@ module ctl (
   logic harvest_grant, assist_grant;
   logic drain_to_battery;
   logic harvest_paths, assist_paths;
-  logic mi_pending, moi_pending;
+  logic mi_pending;
 
   assign ok  = bias_ok & ~pd;
   assign rst = ~ok;
@@ -151,23 +150,18 @@ module ctl (
     .q(zc_armed)
   );
 
-  // a turn-on of MI or MOI runs until its gate is sensed on, so an enable pulse shorter than the
-  // driver's delay can never start one behind the other's back; power-down still drops both at once
+  // a turn-on of MI runs until its gate is sensed on, so an en_mi pulse shorter than the driver's
+  // delay can never leave MI turning on behind MOI's back; power-down still drops it at once.
+  // en_moi falls only when assist ends, after at least a hold time, or with ok, so it needs none
   sr_latch u_mi_pending (
     .s(en_mi & ~mi_gate),
     .r(mi_gate | rst),
     .q(mi_pending)
   );
 
-  sr_latch u_moi_pending (
-    .s(en_moi & ~moi_gate),
-    .r(moi_gate | rst),
-    .q(moi_pending)
-  );
-
   // switch enables
   assign en_mi  = ok & ((~assist & ~moi_on) | mi_pending);
-  assign en_moi = ok & ((assist & ~mi_on & ~en_mi) | moi_pending);
+  assign en_moi = ok & assist & ~mi_on & ~en_mi;
   assign en_mgb = (energize & ~drain & harvest_paths) | (b_drain & assist_paths);
   assign en_mb  = (drain & ~energize & to_battery & ~assist) | (b_energize & ~b_drain & assist_paths);
   assign en_mob = drain & ~energize & ~to_battery & ~assist;

@@ -6,8 +6,7 @@ module reset_tb;
   localparam int SEED = 20261;
 
   logic pd;
-  logic bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
-        moi_gate;
+  logic bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate;
   wire en_mi, en_moi, en_mgb, en_mb, en_mob, en_md, es_start, ra_start, eb_start;
   wire hold_run, zcd_en, zcd_sel, burst;
 
@@ -17,13 +16,13 @@ module reset_tb;
                          hold_run, zcd_en, zcd_sel, burst};
   string names[13] = '{"burst", "zcd_sel", "zcd_en", "hold_run", "eb_start", "ra_start", "es_start",
                        "en_md", "en_mob", "en_mb", "en_mgb", "en_moi", "en_mi"};
-  wire [12:0] latches = {dut.\u_mi_pending.u_q .Y, dut.\u_moi_pending.u_q .Y, dut.\u_energize.u_q .Y, dut.\u_drain.u_q .Y, dut.\u_rearm.u_q .Y,
+  wire [11:0] latches = {dut.\u_mi_pending.u_q .Y, dut.\u_energize.u_q .Y, dut.\u_drain.u_q .Y, dut.\u_rearm.u_q .Y,
                          dut.\u_to_battery.u_q .Y, dut.\u_mpp_settled.u_q .Y, dut.\u_assist.u_q .Y,
                          dut.\u_b_energize.u_q .Y, dut.\u_b_drain.u_q .Y, dut.\u_zc_armed.u_q .Y,
                          dut.\u_mutex.u_a .Y, dut.\u_mutex.u_b .Y};
 
   logic [12:0] unknown_seen = '0;
-  logic [12:0] latches_seen = '0;
+  logic [11:0] latches_seen = '0;
   integer seed = SEED;
   integer checks = 0;
 
@@ -49,8 +48,6 @@ module reset_tb;
   task automatic scramble();
     force dut.\u_mi_pending.u_q .Y = 1'bx;
     force dut.\u_mi_pending.u_qn .Y = 1'bx;
-    force dut.\u_moi_pending.u_q .Y = 1'bx;
-    force dut.\u_moi_pending.u_qn .Y = 1'bx;
     force dut.\u_energize.u_q .Y = 1'bx;
     force dut.\u_energize.u_qn .Y = 1'bx;
     force dut.\u_drain.u_q .Y = 1'bx;
@@ -74,8 +71,6 @@ module reset_tb;
     #1;
     release dut.\u_mi_pending.u_q .Y;
     release dut.\u_mi_pending.u_qn .Y;
-    release dut.\u_moi_pending.u_q .Y;
-    release dut.\u_moi_pending.u_qn .Y;
     release dut.\u_energize.u_q .Y;
     release dut.\u_energize.u_qn .Y;
     release dut.\u_drain.u_q .Y;
@@ -99,10 +94,9 @@ module reset_tb;
   endtask
 
   // Apply one reset from an unknown state and note what is still unknown.
-  task automatic reset_with(input logic power_down, input logic [12:0] others);
+  task automatic reset_with(input logic power_down, input logic [11:0] others);
     pd = power_down;
-    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
-     moi_gate} = others;
+    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate} = others;
     if (!power_down) bias_ok = 1'b0;
     scramble();
     #10;
@@ -112,24 +106,22 @@ module reset_tb;
   initial begin
     // latches as they power up, with every input known and reset released
     pd = 1'b0;
-    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
-     moi_gate} = 13'b1010000001010;
+    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate} = 12'b101000000101;
     #10;
     $display("unknown_before_reset = %0d", unknown_now());
 
     // PD at fixed and random input values
-    reset_with(1'b1, 13'b0000000000000);
-    reset_with(1'b1, 13'b1111111111111);
-    reset_with(1'b1, 13'b1010101010101);
-    reset_with(1'b1, 13'b0101010101010);
-    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b1, 13'($random(seed)));
+    reset_with(1'b1, 12'b000000000000);
+    reset_with(1'b1, 12'b111111111111);
+    reset_with(1'b1, 12'b101010101010);
+    reset_with(1'b1, 12'b010101010101);
+    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b1, 12'($random(seed)));
 
     // bias_ok low with PD released, at random input values
-    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b0, 13'($random(seed)));
+    for (int i = 0; i < RANDOM_VECTORS; i++) reset_with(1'b0, 12'($random(seed)));
 
     // release into a quiet state: bias up, vO in its window, MI on
-    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate,
-     moi_gate} = 13'b1010000001010;
+    {bias_ok, co, cld, cmpp, es_done, ra_done, eb_done, hold_done, zc, mi_on, moi_on, mi_gate} = 12'b101000000101;
     #10;
     pd = 1'b0;
     #10;

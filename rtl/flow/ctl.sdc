@@ -181,10 +181,10 @@ ctl_cut u_b_drain.u_qn/A u_b_energize
 ctl_cut u_b_drain.u_q/A u_zc_armed
 # no buck packet in flight enables the end of assist; hold_done ends it
 ctl_cut u_assist.u_q/A {u_b_energize u_b_drain}
-# a pending turn-on of MI or MOI holds its enable, and through it its own set, until its gate is
+# a pending turn-on of MI holds its enable, and through it its own set, until its gate is
 # sensed on: the state only holds, so its arcs into the enable's gates are cut, and the enable's
 # events (assist, the senses, pd, bias_ok) keep theirs
-foreach latch {u_mi_pending u_moi_pending} {
+foreach latch {u_mi_pending} {
   foreach pin [get_pins -of_objects [get_nets [ctl_net $latch.u_q/Y]]] {
     if {[get_property $pin direction] != "input"} {
       continue
