@@ -26,8 +26,9 @@ until it exists.
        corners on the block bench, restarted by every CP_LD low); CP_LD keeps its burst bias
        throughout. done stays high until run has fallen and the ramp is discharged
        (doc/failures/dly_hold-runt-done.md).
-     - load_step holds 1 mA for 250 us and prints vo_cycle_min_v and assist_cycles; the logic's
-       own bench (pending).
+     - load_step holds 1 mA for 35 us and runs on until the hold ends; the logic bench (make
+       logic): CP_LD high for 5 and 45 us gives no MI or MOI toggle, 60 us ends assist, and the
+       hold's end swept against a CP_LD fall, 0 misses.
    * - R2
      - ss_cold, vB 1.6 V: the cross-coupled selector alone cannot carry the drivers' current, and
        vmax sags to vO.
@@ -52,8 +53,10 @@ until it exists.
      - A mutex of two cross-coupled sg13g2 NAND cells grants a packet or assist, never both;
        CP_LD low ends an energize at once and drains it to VOUT; MGB's harvest enable needs MI
        sensed on and MOI sensed off after the drivers.
-     - Gate-level run of the netlist (abort and entry sequence); the logic's own bench with the
-       edge sweep (pending).
+     - The logic bench (make logic, on the RTL and its synthesised netlist): CP_LD's fall swept
+       +-10 ns in 50 ps steps against CP_MPP's rise, with CP_O high and low, 0 misses. The same
+       bench found MI pulsed on behind MOI's back when the logic starts with CP_LD low
+       (doc/failures/logic-mi-pulse-at-start.md, mended).
    * - R5
      - ff_hot, vB 2.0 V: an lv delay cell on VBAT's path and a zcd input on LXB see more than their
        rating.
@@ -61,7 +64,9 @@ until it exists.
      - dly_eb's VBATC path is hv only; zcd's inputs reach lv devices only through hv protectors
        whose gates are on the front end's enable (VOUTC while enabled; off while disabled, so VIN
        no longer leaks into it, doc/failures/zcd-vin-leakage.md).
-     - blk_dly_eb prints lv_peak_v (1.07-1.15 V); blk_drv prints lv_peak_v (at most 1.20 V).
+     - blk_dly_eb prints lv_peak_v (1.07-1.15 V); blk_drv prints lv_peak_v (at most 1.20 V); every
+       whole-circuit bench saves the hv/lv boundary nodes and the lv rail and prints lv_peak_v,
+       and its measure fails a run whose peak passes 1.32 V (benches/measure.py, LV_BOUNDARY).
    * - R6
      - ss_cold, vB 1.6 V: the zcd-to-switch chain runs 30-60 ns, so each buck packet would start
        with reverse current.
@@ -109,7 +114,8 @@ until it exists.
      - Harvest packets drain to VBAT until CP_MPP has been seen low with no packet in flight, after
        power-down and after every assist burst.
      - wake starts with CIN at vS and prints vo_peak_v; the project's row wake_charged_cin runs it
-       at vS 0.5 V at every corner.
+       at vS 0.5 V at every corner; the logic bench's M1 cases (after power-down and after an
+       assist burst), 0 misses.
    * - M2
      - An edge-triggered CP_MPP stops harvesting for good when one packet leaves vIN above VMPP; a
        level trigger fires several packets per crossing while CP_MPP is still high.
