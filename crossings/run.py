@@ -99,7 +99,8 @@ def ngspice_problems(text):
         lowered = stripped.lower()
         if "timestep too small" in lowered:
             problems.append(f"ngspice stopped: {stripped}")
-        elif "aborted" in lowered or "simulation interrupted" in lowered:
+        elif "aborted" in lowered:
+            # 'simulation interrupted' is not here: ngspice prints it at every 'stop when' pause
             problems.append(f"ngspice stopped: {stripped}")
         elif lowered.startswith("error"):
             problems.append(f"ngspice error: {stripped}")

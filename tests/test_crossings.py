@@ -37,6 +37,7 @@ class ReadRunTest(unittest.TestCase):
     def test_figures_of_a_good_run(self):
         print("reading the figures of a good run folder")
         figures, problems, conditions = crossings.read_run_folder(os.path.join(SPEC, "ss_cold_vb_high"))
+        # the log pauses at a 'stop when' and resumes: no problem
         self.assertEqual(problems, [])
         self.assertEqual(figures["tes_us"], [2.645148])
         self.assertEqual(figures["trip_fall_mv"], [-12.5])
