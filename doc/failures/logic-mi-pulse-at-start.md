@@ -27,26 +27,30 @@ plus MI's turn-on in the model (10.5 ns), so the sweep "hold end against CP_LD f
 done that fell 8 ns after run, as in the cell's earlier design, 195 of its 1201 offsets missed.
 
 ## Fix
-Each turn-on of MI or MOI now runs until its gate is sensed on, and MOI's enable also waits for
-en_mi low:
+A turn-on of MI now runs until its gate is sensed on, and MOI's enable also waits for en_mi low:
 
 ```systemverilog
-  assign en_mi  = ok & ((~assist & ~moi_on) | mi_pending);
-  assign en_moi = ok & ((assist & ~mi_on & ~en_mi) | moi_pending);
-
   sr_latch u_mi_pending (.s(en_mi & ~mi_gate), .r(mi_gate | rst), .q(mi_pending));
-  sr_latch u_moi_pending (.s(en_moi & ~moi_gate), .r(moi_gate | rst), .q(moi_pending));
+
+  assign en_mi  = ok & ((~assist & ~moi_on) | mi_pending);
+  assign en_moi = ok & assist & ~mi_on & ~en_mi;
 ```
 
-mi_gate and moi_gate are the gates' sensed states without the enables: drv brings them out as two
-more outputs, an hv inverter each after its mi_off and moi_off nodes (blk_drv prints gate_mi_ns and
-gate_moi_ns, the sense delay from the gate's half swing: 0.53 and 0.73 ns at tt, 0.88 and 1.15 ns at
-ss_cold, 0.34 and 0.52 ns at ff_hot, schematic). Once a gate is sensed on, mi_on or moi_on covers the
-rest of its turn-off. Power-down still drops both enables at once through ok.
+mi_gate is MI's gate sensed high without its enable: drv brings it out as one more output, an hv
+inverter on VOUTC after its mi_off node (blk_drv prints gate_mi_ns, the delay from the gate's half
+swing: 0.53 ns at tt, 0.88 ns at ss_cold, 0.34 ns at ff_hot, schematic). Once the gate is sensed on,
+mi_on covers the rest of its turn-off. Power-down still drops en_mi at once through ok. en_moi needs
+no such latch: it falls only when assist ends, after at least a hold time of CP_LD high, or with ok.
+
+The first version of the fix held MOI's turn-on the same way (a second latch and a moi_gate
+output). The logic bench passed with it, but its 84 cells leak more than the 72 before: idle at tt
+gave i_pd 5.10 nA against the row's 5 nA (i_ctl 28.2 nA). With MI's latch alone ctl has 80 cells:
+i_pd 4.84 nA, i_ctl 27.8 nA (idle, tt); load_step at tt gives tR+ 8.86 us and the wake from vO 0.8 V
+108.0 us, as before (signoff sim, comparators and reference extracted, the rest schematic).
 
 A smaller change in ctl alone, MI held off while CP_LD is low and no packet is in flight, was tried
 first: it deadlocks when the mutex grants a harvest request at the start (MI never turns on, so the
-packet never starts and never releases the mutex) and still left 350 misses.
+packet never starts and never releases the mutex), and left 350 misses.
 
-With the fix the bench gives 0 misses in 48,478 checks (24,239 each on the RTL and on its synthesised
-netlist).
+With the fix the bench gives 0 misses in 48,478 checks (24,239 each on the RTL and on its
+synthesised netlist).
