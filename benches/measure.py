@@ -417,7 +417,9 @@ def figures_static(columns, values):
     lift = maximum(time, vout, t_energize, t_min)[1] - value_at(time, vout, t_energize)
     if lift < LIFT_MIN:
         raise MeasureError(f"the packet of the first phase did not land in CO (vO rose {1e3 * lift:.3g} mV)")
-    entries = count_rises(time, burst, t_own, t_end)
+    # from the start of the second phase: assist starts nanoseconds after CP_LD's trip, which is
+    # t_own, and the log gives t_own to 10 ns at most
+    entries = count_rises(time, burst, t_min, t_end)
     if entries == 0:
         raise MeasureError("vO reached no assist in the second phase")
 

@@ -46,9 +46,10 @@ decided:
      - the harvested power and the controller current over a whole cycle come from the last packet
        and CIN's recharge through the source (below)
    * - wake
-     - power-on with PD high and vO at vo0, CIN at vS; PD released at 20 us; the whole 1 ms that the
-       specification allows and 100 us more
-     - not cut short
+     - power-on with PD high and vO at vo0, CIN at vS; PD released at 20 us, then until bias_ok and
+       100 us more, and on until any assist burst has ended
+     - stops 20 us after the burst ends (or 100 us after bias_ok when there is none); a wake still
+       outside the window then is measured as the run's length
    * - ref_start
      - ref_na and vmax_sel alone: a battery ramp, then PD release
      - 1 ms after release

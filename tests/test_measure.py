@@ -212,6 +212,11 @@ class StaticTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.figures_static(static_run(assist=False), self.values)
 
+    def test_assist_just_before_the_logged_own_time(self):
+        # CP_LD trips at t_own and assist follows within nanoseconds; the log rounds t_own up past it
+        figures = measure.figures_static(static_run(), dict(self.values, t_own_s=2500.004 * US))
+        self.assertAlmostEqual(figures["vo_min_v"], 0.9693, places=6)
+
     def test_phases_out_of_order_fail(self):
         with self.assertRaises(measure.MeasureError):
             measure.figures_static(static_run(), dict(self.values, t_own_s=3500 * US))

@@ -82,9 +82,10 @@ DRC with no error and matches its schematic in LVS (signoff's drawn checks).
 
 ## Set-up and use
 
-The project needs, on the machine: ngspice 45, Yosys with `read_slang`, Magic and KLayout, Python 3,
-GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's
-sign-off tool. The
+The project needs, on the machine: ngspice 45, Yosys with `read_slang`, Magic and KLayout, Icarus
+Verilog 13 (`iverilog`, `vvp`), OpenROAD and OpenSTA (`openroad`, `sta`) with OpenROAD-flow-scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3, GNU make and patch, the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool. The
 last line that `signoff run` prints is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the list of open items, `signoff/pending`, which CI prints.
 
@@ -95,7 +96,9 @@ Two commands set up a fresh machine and run everything:
 | `make demo` | builds the logic netlist and the layouts, runs the load step at the typical corner (about 17 minutes of CPU, doc/benches.rst) and plots vO, the inductor current and the comparator outputs to `doc/plots/load_step_tt.png` (installs matplotlib into `build/venv`) |
 | `make check` | builds everything from source, runs the project's own tests, then `signoff run` on every configuration in `signoff/`; this is what `.ci/run` calls |
 
-While designing, `make sim BENCH=tes CORNER=tt` runs one bench at one corner. `make crossings` runs
+While designing, `make sim BENCH=tes CORNER=tt` runs one bench at one corner; `make logic` runs the
+logic's self-checking bench and its reset test (seconds), `make flow` takes the logic through the
+kit's stock OpenROAD flow (about a minute). `make crossings` runs
 each block bench and the whole-circuit wake and load step at the corner crossings that the
 specification's ranges allow and writes doc/crossings.rst (hours of CPU, outside CI).
 
@@ -106,8 +109,9 @@ specification's ranges allow and writes doc/crossings.rst (hours of CPU, outside
 | `cells/` | one block a file, hand-written SPICE; `slcr.spice` is the top level |
 | `layout/` | one Magic script a drawn block (hcmp_n, hcmp_p, ref_na) and the picture renderer |
 | `crossings/` | the configuration and script of `make crossings` |
-| `rtl/` | the switching logic (`ctl.sv`), its synthesis script and the netlister to SPICE |
+| `rtl/` | the switching logic (`ctl.sv`), its synthesis script, the netlister to SPICE, the reset test (`reset_tb.sv`, `reset_test.py`) and the OpenROAD flow script (`flow.py`, `flow/`) |
+| `model/` | the logic's environment for Icarus (`ctl_env.sv`: ctl's RTL with its timers and drivers as delays) and behavioural sg13g2 cell models |
 | `benches/` | ngspice decks, the board of off-die parts, and `measure.py` for the whole-circuit figures |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the open items |
-| `tests/` | the project's own tests of its measurement and netlist code; `tests/cases/` their inputs |
+| `tests/` | the project's own tests of its measurement and netlist code, `tests/logic/` the logic's self-checking bench, `tests/faults/` the planted faults; `tests/cases/` the tests' inputs |
 | `doc/` | design review, failure notes, bench table, plots |
