@@ -12,7 +12,7 @@ JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := hcmp_p hcmp_n ref_na
 
-.PHONY: all layout layout-plots sim signoff test check demo crossings clean
+.PHONY: all layout layout-plots sim model signoff test check demo crossings records clean
 
 all: build/rtl/ctl.spice layout
 
@@ -49,6 +49,10 @@ layout-plots: layout
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the real-number model's bench at one corner: block runs, the model, the transistor load-step window
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # the whole sign-off, as CI runs it
 signoff: all
 	signoff run $(CONFIG)
@@ -77,6 +81,11 @@ demo: all
 # JOBS runs at a time; doc/crossings.rst is written from them, failures too
 crossings: all
 	$(PYTHON) crossings/run.py -j $(JOBS)
+
+# the model's records at every corner, outside CI: 1 mA transmissions, light load dumps, CB's charge;
+# JOBS corners at a time, each with one ngspice; doc/records.rst is written from them, failures too
+records: all
+	$(PYTHON) model/records.py -j $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -1,22 +1,20 @@
-* blk_loops: reference, comparators and hold timers as slcr wires them, vO and vIN ramped; prints the model's trips, delays, hold and re-arm times, bias_ok time and controller current
+* blk_loops: reference, comparators and hold timers as slcr wires them through a load dump and a burst; prints bias_ok time, CP_LD's and CP_O's fast edges, CP_LD's burst edges, CP_MPP after a packet, hold and re-arm times
 .include @HEADER@
 .include @NETLIST@
 
 * vO at VOUTC (the comparators' input and the controller's supply), vIN, the battery
-* vO: 1.031 V until ta; fast fall to 0.94 V at rf (idle CP_LD and CP_O); burst from 310.5 us: fast rise to
-* 1.0 V and fall to 0.94 V, slow rise and fall at rb; burst ends at 415 us; fast rise to 1.031 V (idle
-* CP_LD and CP_O rising); slow fall to 0.962 V and rise to 1.022 V at rs
-.param vmpp={0.59*vs} rf=9.1e3 rb=1.5e3 rs=8
-.param ta=300u tb={ta+0.091/rf} tc=315u td={tc+0.06/rf} te=325u tf={te+0.06/rf} tg=335u th={tg+0.06/rb}
-.param ti={th+0.06/rb} tj=420u tk={tj+0.091/rf} tl=440u tm={tl+0.069/rs} tn={tm+0.06/rs}
-Vvo vo_src 0 pwl(0 1.031 {ta} 1.031 {tb} 0.94 {tc} 0.94 {td} 1.0 {te} 1.0 {tf} 0.94 {tg} 0.94 {th} 1.0 {ti} 0.94
-+ {tj} 0.94 {tk} 1.031 {tl} 1.031 {tm} 0.962 {tn} 1.022)
+* vO: 1.031 V until ta; fast fall to 0.94 V at rf and back (idle CP_LD and CP_O); burst from tbu: fast fall
+* to 0.94 V and rise to 1.0 V, slow fall and rise at rb (CP_LD at burst bias); then held at 1.0 V
+.param vmpp={0.59*vs} rf=9.1e3 rb=1.5e3
+.param ta=300u tb={ta+0.091/rf} tj={tb+2u} tk={tj+0.091/rf}
+.param te=475u tf={te+0.091/rf} tc=490u td={tc+0.06/rf} th=500u ti={th+0.06/rb} tg={ti+1u} tgg={tg+0.06/rb}
+.param tend=1000u
+Vvo vo_src 0 pwl(0 1.031 {ta} 1.031 {tb} 0.94 {tj} 0.94 {tk} 1.031 {te} 1.031 {tf} 0.94 {tc} 0.94 {td} 1.0
++ {th} 1.0 {ti} 0.94 {tg} 0.94 {tgg} 1.0)
 Rvo vo_src VOUTC 10
-* vIN about VMPP at rm: slow rise through the rising trip, slow fall through the falling one, slow rise,
-* then a packet's fall, 0.3 VMPP in 2.2 us
-.param rm=5 u1=440u u2={u1+0.012/rm} u3={u2+0.018/rm} u4={u3+0.018/rm} u5={u4+0.5m}
-Vvin vin_src 0 pwl(0 {vmpp-6m} {u1} {vmpp-6m} {u2} {vmpp+6m} {u3} {vmpp-12m} {u4} {vmpp+6m}
-+ {u5} {vmpp+6m} {u5+2.2u} {0.7*vmpp})
+* vIN 6 mV over VMPP, then a packet's fall at tp, 0.3 VMPP in 2.2 us
+.param tp=330u
+Vvin vin_src 0 pwl(0 {vmpp+6m} {tp} {vmpp+6m} {tp+2.2u} {0.7*vmpp})
 Rvin vin_src VIN 1k
 Vbat bat 0 {vdd}
 Rbat bat VBATC 1
@@ -27,19 +25,18 @@ Rrefld refld VREFLD 10k
 Vmpp mpp 0 {vmpp}
 Rmpp mpp VMPP 10k
 CVMPP VMPP 0 1p
-* vIN less VMPP, for the measures only
-Bvd vin_over_mpp 0 V=v(VIN)-v(VMPP)
 
 * power-down released at 20 us, from an sg13g2 inverter on VOUTC as on the board
 Vpdn pd_n 0 pwl(0 0 20u 0 20.005u 1)
 Rpdn pd_n pd_in 1k
 XPD PD pd_in VOUTC 0 sg13g2_inv_1
 
-* logic levels that ctl would drive: burst, the assist hold's run, the re-arm start
-.param tbu=310.5u tbd=415u thr=312u thf=415u tra=450u traf=1m
-Vburst burst_src 0 pwl(0 0 {tbu} 0 {tbu+1n} 1 {tbd} 1 {tbd+1n} 0)
-Vhold hold_src 0 pwl(0 0 {thr} 0 {thr+1n} 1 {thf} 1 {thf+1n} 0)
-Vra ra_src 0 pwl(0 0 {tra} 0 {tra+1n} 1 {traf} 1 {traf+1n} 0)
+* logic levels that ctl would drive: burst (CP_LD's bias and the hold's current), the assist hold's run
+* once vO stands still, the re-arm start; each timer runs while nothing else moves
+.param tbu=470u thr=590u tra=660u
+Vburst burst_src 0 pwl(0 0 {tbu} 0 {tbu+1n} 1)
+Vhold hold_src 0 pwl(0 0 {thr} 0 {thr+1n} 1)
+Vra ra_src 0 pwl(0 0 {tra} 0 {tra+1n} 1)
 Rbu burst_src burst_in 1k
 Rho hold_src hold_in 1k
 Rra ra_src ra_in 1k
@@ -74,40 +71,34 @@ XCw9 ib_hold 0 cparasitic c=10f
 XCw11 ib_ra 0 cparasitic c=10f
 XCw10 burst 0 cparasitic c=5f
 
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15
-.tran 2n {tn} 0 2u
+* steps of at most 0.2 us: CP_LD's latch at burst bias flips too slowly for longer ones (blk_hcmp_n)
+* 10 TOhm from every node to ground (rshunt) lets the power-down operating point converge at ss_cold
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13
+.tran 2n {tend} 0 0.2u
 .save v(VOUTC) v(VIN) v(VMPP) v(co) v(cld) v(cmpp) v(bias_ok) v(PD) v(burst) v(hold_run) v(hold_done)
-+ v(ra_start) v(ra_done) v(vin_over_mpp) i(Vvo) i(Vbat)
++ v(ra_start) v(ra_done) i(Vvo) i(Vbat)
 
 * parameters that the measures below use
 .csparam rf={rf}
 .csparam rb={rb}
-.csparam rs={rs}
 .csparam ta={ta}
 .csparam tc={tc}
 .csparam te={te}
-.csparam tj={tj}
-.csparam u5={u5}
-.csparam mpp_level={vmpp}
-.csparam t_idle_end={ta-5u}
-.csparam tl={tl}
-.csparam tm={tm}
 .csparam tg={tg}
 .csparam th={th}
-.csparam u1={u1}
-.csparam u2={u2}
+.csparam tj={tj}
+.csparam tp={tp}
+.csparam mpp_level={vmpp}
+.csparam t_idle_end={ta-5u}
 
 .control
 run
 * the ramps' corners, for the delays
 echo "ramp_fast_v_per_s = $&rf"
 echo "ramp_burst_v_per_s = $&rb"
-echo "ramp_slow_v_per_s = $&rs"
 echo "t_fall_idle_s = $&ta"
-echo "t_rise_burst_s = $&tc"
-echo "t_fall_burst_s = $&te"
 echo "t_rise_idle_s = $&tj"
-echo "t_packet_s = $&u5"
+echo "t_packet_s = $&tp"
 echo "vmpp_v = $&mpp_level"
 
 * power-down release to bias_ok; the controller's own current, idle, before the ramps
@@ -116,26 +107,20 @@ meas tran t_ok_s when v(bias_ok)=0.5 rise=1
 meas tran i_vo_a avg i(Vvo) from=250u to=$&t_idle_end
 meas tran i_vb_a avg i(Vbat) from=250u to=$&t_idle_end
 
-* CP_O and idle CP_LD: switching times on the fast ramps, vO where they switch on the slow ones
+* CP_O and idle CP_LD: switching times on the fast fall and rise
 meas tran cpo_fall_fast_s when v(co)=0.5 fall=1 from=$&ta
 meas tran cpo_rise_fast_s when v(co)=0.5 rise=1 from=$&tj
-meas tran cpo_fall_slow_v find v(VOUTC) when v(co)=0.5 fall=1 from=$&tl
-meas tran cpo_rise_slow_v find v(VOUTC) when v(co)=0.5 rise=1 from=$&tm
 meas tran cpld_fall_fast_s when v(cld)=0.5 fall=1 from=$&ta
 meas tran cpld_rise_fast_s when v(cld)=0.5 rise=1 from=$&tj
-meas tran cpld_fall_slow_v find v(VOUTC) when v(cld)=0.5 fall=1 from=$&tl
-meas tran cpld_rise_slow_v find v(VOUTC) when v(cld)=0.5 rise=1 from=$&tm
 
 * CP_LD at burst bias: vO where it switches on the fast and the slow ramps
-meas tran cpldb_rise_fast_v find v(VOUTC) when v(cld)=0.5 rise=1 from=$&tc
 meas tran cpldb_fall_fast_v find v(VOUTC) when v(cld)=0.5 fall=1 from=$&te
-meas tran cpldb_rise_slow_v find v(VOUTC) when v(cld)=0.5 rise=1 from=$&tg
+meas tran cpldb_rise_fast_v find v(VOUTC) when v(cld)=0.5 rise=1 from=$&tc
 meas tran cpldb_fall_slow_v find v(VOUTC) when v(cld)=0.5 fall=1 from=$&th
+meas tran cpldb_rise_slow_v find v(VOUTC) when v(cld)=0.5 rise=1 from=$&tg
 
-* CP_MPP: vIN less VMPP where it switches on the slow ramps, and its fall after a packet's
-meas tran cpmpp_rise_slow_v find v(vin_over_mpp) when v(cmpp)=0.5 rise=1 from=$&u1
-meas tran cpmpp_fall_slow_v find v(vin_over_mpp) when v(cmpp)=0.5 fall=1 from=$&u2
-meas tran cpmpp_fall_fast_s when v(cmpp)=0.5 fall=1 from=$&u5
+* CP_MPP's fall after a packet's
+meas tran cpmpp_fall_fast_s when v(cmpp)=0.5 fall=1 from=$&tp
 
 * hold and re-arm timers
 meas tran t_hold_s trig v(hold_run) val=0.5 rise=1 targ v(hold_done) val=0.5 rise=1

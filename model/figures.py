@@ -76,15 +76,16 @@ def delay_after_crossing(switched_at, ramp_start, ramp_from, rate, trip, rising)
     return delay
 
 
-def comparator_parameters(loops):
-    """Trips (mV against their references) and delays (ns) of CP_O, CP_LD and CP_MPP from blk_loops."""
-    names = ["ramp_fast_v_per_s", "ramp_burst_v_per_s", "ramp_slow_v_per_s", "t_fall_idle_s", "t_rise_burst_s",
-             "t_fall_burst_s", "t_rise_idle_s", "t_packet_s", "vmpp_v",
-             "cpo_fall_fast_s", "cpo_rise_fast_s", "cpo_fall_slow_v", "cpo_rise_slow_v",
-             "cpld_fall_fast_s", "cpld_rise_fast_s", "cpld_fall_slow_v", "cpld_rise_slow_v",
-             "cpldb_rise_fast_v", "cpldb_fall_fast_v", "cpldb_rise_slow_v", "cpldb_fall_slow_v",
-             "cpmpp_rise_slow_v", "cpmpp_fall_slow_v", "cpmpp_fall_fast_s"]
-    v = dict(zip(names, require(loops, names, "blk_loops")))
+def comparator_parameters(loops, trips):
+    """Trips (mV against their references) and delays (ns) of CP_O, CP_LD and CP_MPP, from the fast
+    edges of blk_loops and the slow ramps of blk_trips."""
+    fast_names = ["ramp_fast_v_per_s", "ramp_burst_v_per_s", "t_fall_idle_s", "t_rise_idle_s", "t_packet_s", "vmpp_v",
+                  "cpo_fall_fast_s", "cpo_rise_fast_s", "cpld_fall_fast_s", "cpld_rise_fast_s",
+                  "cpldb_rise_fast_v", "cpldb_fall_fast_v", "cpldb_rise_slow_v", "cpldb_fall_slow_v", "cpmpp_fall_fast_s"]
+    slow_names = ["ramp_slow_v_per_s", "cpo_fall_slow_v", "cpo_rise_slow_v", "cpld_fall_slow_v", "cpld_rise_slow_v",
+                  "cpmpp_rise_slow_v", "cpmpp_fall_slow_v"]
+    v = dict(zip(fast_names, require(loops, fast_names, "blk_loops")))
+    v |= dict(zip(slow_names, require(trips, slow_names, "blk_trips")))
     fast, burst, slow = v["ramp_fast_v_per_s"], v["ramp_burst_v_per_s"], v["ramp_slow_v_per_s"]
     params = {}
 
@@ -238,3 +239,87 @@ def efficiency_pct(energy_in, energy_out, packets):
     if energy_out > energy_in:
         raise MeasureError("more energy reached vO than left CIN")
     return 100 * energy_out / energy_in
+
+
+# records
+
+def read_model_columns(path):
+    """{time, vo, vin, vb, cld, co, cmpp, burst} lists of the model's waveform file."""
+    names = ["time", "vo", "vin", "vb", "cld", "co", "cmpp", "burst"]
+    columns = {name: [] for name in names}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]}") from error
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, {len(names)} expected")
+        for name, value in zip(names, row):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    return columns
+
+
+def rising_edges(time, values, start, stop):
+    """Times at which a 0/1 column goes from 0 to 1 inside the window."""
+    return [t1 for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]) if start < t1 <= stop and v0 < 0.5 <= v1]
+
+
+def transmission_record(columns, summary, t_step, hold):
+    """tR+, vO's range, the lowest vO once settled, the assist's end after the load falls, buck packets."""
+    time, vo, burst = columns["time"], columns["vo"], columns["burst"]
+    t_fall = t_step + hold
+    settle = measure.settle_time(time, vo, t_step, t_fall)
+    if settle is None:
+        raise MeasureError("vO was outside its band when the load fell")
+    ends = [t1 for t0, t1, v0, v1 in zip(time, time[1:], burst, burst[1:]) if t1 > t_fall and v0 >= 0.5 > v1]
+    record = {
+        "tr_rise_us": 1e6 * settle,
+        "vo_min_v": measure.minimum(time, vo, t_step, time[-1])[1],
+        "vo_max_v": measure.maximum(time, vo, t_step, time[-1])[1],
+        "vo_min_held_v": measure.minimum(time, vo, t_step + settle, t_fall)[1],
+        "assist_end_us": 1e6 * (ends[0] - t_fall) if ends else None,
+        "buck_packets": int(summary.get("buck_packets", 0)),
+        "q_battery_uc": 1e6 * summary.get("q_buck_c", 0.0),
+    }
+    return record
+
+
+def light_dump_record(columns, summary, phases):
+    """vO's range, assist entries and the source's share, each load phase (time, load) to the next."""
+    time, vo, burst = columns["time"], columns["vo"], columns["burst"]
+    rows = []
+    for (start, current), (stop, _) in zip(phases, phases[1:]):
+        begin = max(start, 0.5e-3)
+        rows.append({
+            "from_s": start, "to_s": stop, "load_na": 1e9 * current,
+            "vo_min_v": measure.minimum(time, vo, begin, stop)[1],
+            "vo_max_v": measure.maximum(time, vo, begin, stop)[1],
+            "assist_entries": len(rising_edges(time, burst, begin, stop)),
+        })
+    return {"phases": rows, "harvest_to_vo": int(summary.get("harvest_to_vo", 0)),
+            "harvest_to_vb": int(summary.get("harvest_to_vb", 0)), "buck_packets": int(summary.get("buck_packets", 0))}
+
+
+def charge_record(columns, summary, vb_from, vb_to, cb=2.2e-6):
+    """CB charged from vb_from towards vb_to: the time to reach it, or where it stands when the run ends
+    and how fast it still rises over the last tenth of the run; the energy stored and the source's."""
+    end, vb_end, source = require(summary, ["model_end_s", "vb_end_v", "e_source_j"], "the charging run")
+    stored = 0.5 * cb * (vb_end ** 2 - vb_from ** 2)
+    time, vb = columns["time"], columns["vb"]
+    record = {"reached": vb_end >= vb_to, "t_end_s": end, "vb_end_v": vb_end, "e_cb_uj": 1e6 * stored,
+              "e_source_uj": 1e6 * source, "stored_pct": 100 * stored / source if source > 0 else None,
+              "harvest_to_vb": int(summary.get("harvest_to_vb", 0)), "harvest_to_vo": int(summary.get("harvest_to_vo", 0))}
+    if not record["reached"]:
+        earlier = measure.value_at(time, vb, 0.9 * end)
+        record["vb_rise_mv_per_s"] = 1e3 * (vb_end - earlier) / (0.1 * end)
+    return record

@@ -2,12 +2,13 @@
 """Model bench: block runs at the run's corner, the real-number model built from them, and the transistor
 load step over the window that decides tR+. Prints tr_err_pct, eff_pct, tr_model_us, tr_spice_us, cpu_s."""
 
-import argparse
+import json
 import os
 import resource
 import subprocess
 import sys
 import time
+import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -15,7 +16,7 @@ sys.path.insert(0, HERE)
 import figures  # noqa: E402
 from figures import MeasureError  # noqa: E402
 
-BLOCK_DECKS = ["blk_loops", "blk_timers", "blk_switches"]
+BLOCK_DECKS = ["blk_loops", "blk_trips", "blk_timers", "blk_switches"]
 MODEL_SOURCES = ["model/slcr_bench.sv", "model/slcr_model.sv"]
 LOGIC_SOURCES = ["model/ctl_env.sv", "rtl/ctl.sv"]
 T_STEP = 300e-6
@@ -78,7 +79,7 @@ def block_runs(env, folder):
 
 
 def parameters(values):
-    params = figures.comparator_parameters(values["blk_loops"])
+    params = figures.comparator_parameters(values["blk_loops"], values["blk_trips"])
     params |= figures.timer_parameters(values["blk_loops"], values["blk_timers"])
     params |= figures.switch_parameters(values["blk_switches"])
     return params
@@ -128,10 +129,67 @@ def load_step_lines(vs, vdd, stop):
 
 
 def efficiency_lines(vdd):
-    # vS 0.5 V; vO under CP_O's falling trip, so the packets drain into CO; CIN just over VMPP
+    # vS 0.5 V; vO between CP_LD's rising trip and CP_O's falling one, so the packets drain into CO;
+    # CIN just over VMPP, so the first packet fires at bias_ok and the second once CIN has recharged
     vs = 0.5
-    return [f"vs {vs}", f"vbat {vdd}", "battery 1", "vo0 0.985", f"vin0 {0.59 * vs + 1e-3}", f"vb0 {vdd}",
-            "pd_until 20e-6", "stop 30e-3", "record_dt 10e-6", "load 0 20e-9"]
+    return [f"vs {vs}", f"vbat {vdd}", "battery 1", "vo0 0.992", f"vin0 {0.59 * vs + 1e-3}", f"vb0 {vdd}",
+            "pd_until 20e-6", "stop 50e-3", "record_dt 10e-6", "load 0 20e-9"]
+
+
+def transmission_lines(vs, vdd, hold):
+    return [f"vs {vs}", f"vbat {vdd}", "battery 1", "vo0 1.031", f"vin0 {0.59 * vs - 2e-3}", f"vb0 {vdd}",
+            "pd_until 20e-6", f"stop {T_STEP + hold + 400e-6}", "record_dv 0.5e-3", "record_dt 1e-6",
+            "load 0 20e-9", f"load {T_STEP} 20e-9", f"load {T_STEP + 100e-9} 1e-3",
+            f"load {T_STEP + hold} 1e-3", f"load {T_STEP + hold + 100e-9} 20e-9"]
+
+
+LIGHT_PHASES = [(0.0, 20e-9), (1.5, 40e-9), (3.5, 20e-9), (5.0, None)]
+
+
+def light_dump_lines(vdd):
+    vs = 0.5
+    lines = [f"vs {vs}", f"vbat {vdd}", "battery 1", "vo0 1.0", f"vin0 {0.59 * vs - 2e-3}", f"vb0 {vdd}",
+             "pd_until 20e-6", f"stop {LIGHT_PHASES[-1][0]}", "dt_max 1e-3", "record_dv 0.5e-3", "record_dt 1e-3"]
+    for (start, current), (end, _) in zip(LIGHT_PHASES, LIGHT_PHASES[1:]):
+        lines += [f"load {start} {current}", f"load {end - 1e-6} {current}"]
+    return lines
+
+
+# CB's charge is followed this long at most; the controller's own draw from VBAT may stop it short of 2.0 V
+CHARGE_LIMIT_S = 600
+
+
+def charge_lines():
+    vs = 0.5
+    return [f"vs {vs}", "vbat 1.6", "battery 0", "vo0 1.0", f"vin0 {0.59 * vs - 2e-3}", "vb0 1.6",
+            "pd_until 20e-6", f"stop {CHARGE_LIMIT_S}", "stop_vb 2.0", "dt_max 1e-3", "record_dv 5e-3", "record_dt 10e-3",
+            "load 0 0"]
+
+
+def records(vvp, folder, vdd, vs):
+    """The model's records at this corner: 1 mA transmissions of 0.5 and 7 ms, 20 to 40 nA light load
+    dumps at vS 0.5 V, and CB charged from 1.6 to 2.0 V at vS 0.5 V with no load."""
+    found = {}
+    for hold in (0.5e-3, 7e-3):
+        name = f"transmission_{1e3 * hold:g}ms"
+        summary, wave = run_model(vvp, folder, name, transmission_lines(vs, vdd, hold))
+        columns = figures.read_model_columns(wave)
+        found[name] = figures.transmission_record(columns, summary, T_STEP, hold)
+    summary, wave = run_model(vvp, folder, "light_dumps", light_dump_lines(vdd))
+    found["light_dumps"] = figures.light_dump_record(figures.read_model_columns(wave), summary, LIGHT_PHASES)
+    summary, wave = run_model(vvp, folder, "cb_charge", charge_lines())
+    found["cb_charge"] = figures.charge_record(figures.read_model_columns(wave), summary, 1.6, 2.0)
+    return found
+
+
+def corner_vs(corner):
+    """The source voltage that the specification gives the corner, from the project's copy of its limits."""
+    with open(os.path.join(ROOT, "signoff", "slcr.limits.toml"), "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits.get("corner", []):
+        if entry.get("name") == corner and "vs" in entry.get("params", {}):
+            return float(entry["params"]["vs"])
+    raise RunError(f"signoff/slcr.limits.toml gives corner {corner} no vs")
 
 
 def spice_window(env, folder):
@@ -142,10 +200,9 @@ def spice_window(env, folder):
     return figures.measure.vector(columns, "time"), figures.measure.vector(columns, "v(vout)")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--no-spice", action="store_true", help="block runs and model only")
-    args = parser.parse_args(argv)
+def main():
+    # make records runs this bench with SLCR_MODEL_RECORDS=1: the model's records in place of the window
+    record_mode = os.environ.get("SLCR_MODEL_RECORDS") == "1"
     started = time.time()
     try:
         env = environment()
@@ -168,10 +225,21 @@ def main(argv=None):
             harvest, ["e_harvest_in_j", "e_harvest_out_j", "harvest_to_vo"], "the efficiency run")
         eff = figures.efficiency_pct(energy_in, energy_out, int(packets))
 
-        # the transistors over the same window
-        if not args.no_spice:
+        # the transistors over the same window, or the model's records. A row that asks for another vS
+        # (the efficiency's 0.5 V) gets the model alone: the transistor load step runs at the corner's own
+        # vS, as benches/load_step.sp does
+        tr_spice = tr_err = None
+        if record_mode:
+            found = records(vvp, model_folder, vdd, vs)
+            found["parameters"] = params
+            with open(os.path.join(folder, "records.json"), "w") as handle:
+                json.dump(found, handle, indent=1, sort_keys=True)
+        elif abs(vs - corner_vs(env["SIGNOFF_CORNER"])) < 1e-9:
             time_s, vout = spice_window(env, os.path.join(folder, "spice"))
             tr_spice = figures.tr_rise(time_s, vout, T_STEP)
+            tr_err = figures.tr_error_pct(tr_model, tr_spice)
+        else:
+            log(f"model: vS {vs:g} V is not the corner's own, so no transistor window runs")
     except (RunError, MeasureError) as error:
         log(f"model: {error}")
         return 1
@@ -185,9 +253,9 @@ def main(argv=None):
     print(f"model_harvest_packets = {packets:.0f}")
     print(f"tr_model_us = {1e6 * tr_model:.6g}")
     print(f"eff_pct = {eff:.6g}")
-    if not args.no_spice:
+    if tr_spice is not None:
         print(f"tr_spice_us = {1e6 * tr_spice:.6g}")
-        print(f"tr_err_pct = {figures.tr_error_pct(tr_model, tr_spice):.6g}")
+        print(f"tr_err_pct = {tr_err:.6g}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.2f}")

@@ -12,7 +12,8 @@ module slcr_bench;
   logic pd = 1;
   real vo0 = 1.0, vin0 = 0.1, vb0 = 1.8;
   real pd_until = 20e-6, stop_at = 1e-3;
-  real record_from = 0.0, record_dt = 1e-6, record_dv = 1e-3;
+  real record_from = 1e30, record_dt = 1e-6, record_dv = 1e-3;
+  real stop_vb = 0.0, dt_max = 0.0;
   real load_t [0:LOAD_MAX - 1];
   real load_i [0:LOAD_MAX - 1];
   integer loads = 0;
@@ -65,6 +66,8 @@ module slcr_bench;
         else if (key == "record_from") record_from = a;
         else if (key == "record_dt") record_dt = a;
         else if (key == "record_dv") record_dv = a;
+        else if (key == "stop_vb") stop_vb = a;
+        else if (key == "dt_max") dt_max = a;
         else if (key == "wave") got = $sscanf(line, "%s %s", key, wave_path);
         else if (key == "load") begin
           if (got != 3 || loads >= LOAD_MAX) begin
@@ -89,14 +92,19 @@ module slcr_bench;
     real t;
     t = 1e-9 * $realtime;
     if (wave != 0 && (t >= record_from || t - t_written >= record_dt || (vo - vo_written > record_dv) || (vo_written - vo > record_dv))) begin
-      $fdisplay(wave, "%.9e %.7e %.7e %.7e %0d %0d %0d %0d", t, vo, vin, vb, cld, co, cmpp, burst);
+      $fdisplay(wave, "%.9e %.7e %.7e %.7e %0d %0d %0d %0d", t, vo, vin, vb, cld === 1'b1, co === 1'b1,
+                cmpp === 1'b1, burst === 1'b1);
       t_written = t;
       vo_written = vo;
     end
   endtask
-  always @(dut.tick) write_sample();
+  always @(dut.tick) begin
+    write_sample();
+    if (stop_vb > 0.0 && vb >= stop_vb) finish_run();
+  end
   always @(cld or co or cmpp or burst) if (wave != 0) begin
-    $fdisplay(wave, "%.9e %.7e %.7e %.7e %0d %0d %0d %0d", 1e-9 * $realtime, vo, vin, vb, cld, co, cmpp, burst);
+    $fdisplay(wave, "%.9e %.7e %.7e %.7e %0d %0d %0d %0d", 1e-9 * $realtime, vo, vin, vb, cld === 1'b1,
+              co === 1'b1, cmpp === 1'b1, burst === 1'b1);
   end
 
   // load: held between corners, ramps in ten steps
@@ -126,7 +134,9 @@ module slcr_bench;
     dut.vin = vin0;
     dut.vo = vo0;
     dut.vb = vb0;
+    if (dt_max > 0.0) dut.dt_max_ns = 1e9 * dt_max;
     dut.advance();
+    dut.plan_step();
     wave = $fopen(wave_path, "w");
     if (wave == 0) begin
       $display("model error: cannot write %s", wave_path);
@@ -162,6 +172,7 @@ module slcr_bench;
     $display("e_harvest_in_j = %.7e", dut.e_harvest_in);
     $display("e_harvest_out_j = %.7e", dut.e_harvest_out);
     $display("e_damped_j = %.7e", dut.e_damped);
+    $display("e_source_j = %.7e", dut.e_source);
     $display("q_buck_c = %.7e", dut.q_vo_from_vb);
     $display("last_drain_end_ma = %.5f", dut.last_drain_end_ma);
     $display("switch_shorts = %0d", dut.shorts);

@@ -129,12 +129,12 @@ module slcr_model #(
   // controller's own current from VOUTC and VBATC
   parameter real I_CTL_VO = 20.0e-9,
   parameter real I_CTL_VB = 5.0e-9,
-  // integration: the largest move of vO or vIN in one step, and the step's bounds
+  // integration: the largest move of vO in one step, and the step's bounds
   parameter real DV_STEP = 0.1e-3,
   parameter real DT_MIN_NS = 1.0,
-  parameter real DT_MAX_NS = 2000.0,
+  parameter real DT_MAX_NS = 100000.0,
   // packet plans are stepped at this interval
-  parameter real PLAN_NS = 2.0
+  parameter real PLAN_NS = 5.0
 ) (
   input var real vs,        // source's open-circuit voltage
   input var real vbat,      // battery's own voltage
@@ -346,7 +346,7 @@ module slcr_model #(
   task schedule_zc;
     integer k;
     logic sensed;
-    real trip;
+    real trip, at;
     zc_order = zc_order + 1;
     sensed = zcd_sel ? mgb : mi;
     trip = zcd_sel ? I_ZCD_B : I_ZCD_H;
@@ -363,7 +363,8 @@ module slcr_model #(
       while (k < plan_n && ((plan_i[k] > trip) == (plan_i[k + 1] > trip))) k = k + 1;
       if (k < plan_n) begin
         zc_next = !(plan_i[k + 1] > trip);
-        zc_due <= #(phase_start + (k + 1) * PLAN_NS - $realtime) zc_order;
+        at = phase_start + (k + (trip - plan_i[k]) / (plan_i[k + 1] - plan_i[k])) * PLAN_NS;
+        zc_due <= #((at > $realtime) ? at - $realtime : 0.0) zc_order;
       end
     end
   endtask
@@ -459,6 +460,7 @@ module slcr_model #(
       i_coil = 0.0;
     end
     schedule_zc();
+    plan_step();
   end
 
   always @(zcd_sel) schedule_zc();
@@ -469,7 +471,8 @@ module slcr_model #(
   //   CB  dvB/dt  = into_vb - I_CTL_VB + (vbat - vB)/R_BAT        exact over a step (tau = R_BAT CB)
   real t_last = 0.0;
   real load_now = 0.0;
-  real step_ns = 1.0;
+  real dt_max_ns = DT_MAX_NS;
+  real e_source = 0.0;       // delivered by the source into VIN
   event tick;
 
   task advance;
@@ -478,6 +481,7 @@ module slcr_model #(
     if (dt > 0.0) begin
       v_end = vs - RS * draw_vin;
       decay = $exp(-dt / (RS * CIN));
+      e_source = e_source + dt * (vs - vin) * vin / RS;
       vin = v_end + (vin - v_end) * decay;
       vo = vo + (into_vo - load_now - I_CTL_VO) * dt / CO;
       if (battery) begin
@@ -497,27 +501,48 @@ module slcr_model #(
   always @(i_load) begin
     advance();
     load_now = i_load;
+    plan_step();
   end
 
-  function real slope(input real net, input real cap);
-    slope = (net < 0.0 ? -net : net) / cap;
+  // time until a node moving at rate reaches level; never if it moves away
+  function real time_to(input real v, input real rate, input real level);
+    time_to = ((level - v) * rate > 0.0) ? (level - v) / rate : 1.0e30;
   endfunction
 
-  // steps: each moves vO or vIN by at most DV_STEP
+  // the trip that a comparator's input is heading for
+  function real watched(input logic heading, input real rise_v, input real fall_v);
+    watched = heading ? fall_v : rise_v;
+  endfunction
+
   initial begin
     vin_over_mpp = 0.0;
     zc = 1;
   end
 
-  always begin
-    real rate, r2;
-    #(step_ns);
+  // steps: vO moves at most DV_STEP in one, and a step ends just past the next trip that vO or vIN
+  // reaches at its present slope, so quiet stretches take few steps; a change of any current plans the
+  // next step afresh
+  integer step_order = 0, step_due = 0;
+
+  task plan_step;
+    real rate_o, rate_in, next_s;
+    rate_o = (into_vo - load_now - I_CTL_VO) / CO;
+    rate_in = ((vs - vin) / RS - draw_vin) / CIN;
+    next_s = 1e-9 * dt_max_ns;
+    if (rate_o != 0.0 && DV_STEP / (rate_o < 0.0 ? -rate_o : rate_o) < next_s)
+      next_s = DV_STEP / (rate_o < 0.0 ? -rate_o : rate_o);
+    if (time_to(vo, rate_o, watched(cp_o.heading, cp_o.rise_v, cp_o.fall_v)) < next_s)
+      next_s = time_to(vo, rate_o, watched(cp_o.heading, cp_o.rise_v, cp_o.fall_v));
+    if (time_to(vo, rate_o, watched(cp_ld.heading, cp_ld.rise_v, cp_ld.fall_v)) < next_s)
+      next_s = time_to(vo, rate_o, watched(cp_ld.heading, cp_ld.rise_v, cp_ld.fall_v));
+    if (time_to(vin_over_mpp, rate_in, watched(cp_mpp.heading, cp_mpp.rise_v, cp_mpp.fall_v)) < next_s)
+      next_s = time_to(vin_over_mpp, rate_in, watched(cp_mpp.heading, cp_mpp.rise_v, cp_mpp.fall_v));
+    step_order = step_order + 1;
+    step_due <= #(1e9 * next_s + DT_MIN_NS) step_order;
+  endtask
+
+  always @(step_due) if (step_due == step_order) begin
     advance();
-    rate = slope(into_vo - load_now - I_CTL_VO, CO);
-    r2 = slope((vs - vin) / RS - draw_vin, CIN);
-    if (r2 > rate) rate = r2;
-    step_ns = (rate > 0.0) ? 1e9 * DV_STEP / rate : DT_MAX_NS;
-    if (step_ns > DT_MAX_NS) step_ns = DT_MAX_NS;
-    if (step_ns < DT_MIN_NS) step_ns = DT_MIN_NS;
+    plan_step();
   end
 endmodule

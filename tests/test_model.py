@@ -35,11 +35,11 @@ def read_case(name):
 
 class PrintedValuesTest(unittest.TestCase):
     def test_values_of_a_deck_log(self):
-        print("values printed by blk_loops, measures twice and an echo")
+        print("values printed by blk_loops: echoes, measures, a failed measure printed before")
         values = figures.printed_values(read_case("model_blk_loops.log"))
-        self.assertAlmostEqual(values["cpld_fall_slow_v"], 0.9707325)
+        self.assertAlmostEqual(values["cpld_fall_fast_s"], 308.6747e-6)
         self.assertAlmostEqual(values["ramp_fast_v_per_s"], 9100)
-        self.assertAlmostEqual(values["t_hold_s"], 57.18155e-6)
+        self.assertAlmostEqual(values["t_hold_s"], 57.17466e-6)
         self.assertNotIn("cpu", values)
 
     def test_failed_measure_has_no_value(self):
@@ -59,7 +59,7 @@ class PrintedValuesTest(unittest.TestCase):
     def test_garbled_log_lacks_values(self):
         values = figures.printed_values(read_case("model_blk_loops_garbled.log"))
         with self.assertRaises(figures.MeasureError):
-            figures.comparator_parameters(values)
+            figures.comparator_parameters(values, figures.printed_values(read_case("model_blk_trips.log")))
 
 
 class ComparatorTest(unittest.TestCase):
@@ -90,16 +90,17 @@ class ComparatorTest(unittest.TestCase):
 
     def test_comparator_parameters_of_a_known_block(self):
         print("model parameters of a made-up block run with known trips and delays")
-        values = figures.printed_values(read_case("model_blk_loops.log"))
-        params = figures.comparator_parameters(values)
-        # CP_LD idle falling: slow level 0.9707325 V at 8 V/s, switched at 308.6757 us on the fast fall
+        loops = figures.printed_values(read_case("model_blk_loops.log"))
+        trips = figures.printed_values(read_case("model_blk_trips.log"))
+        params = figures.comparator_parameters(loops, trips)
+        # CP_LD idle falling: slow level 0.9707325 V at 8 V/s, switched at 308.6747 us on the fast fall
         delay = params["CPLD_FALL_NS"] * NS
         trip = 0.980 + 1e-3 * params["CPLD_FALL_MV"]
         self.assertAlmostEqual(trip - 8 * delay, 0.9707325, delta=1e-7)
-        self.assertAlmostEqual(300 * US + (1.031 - trip) / 9.1e3 + delay, 308.6757 * US, delta=0.1 * NS)
-        self.assertAlmostEqual(params["CPLD_FALL_NS"], 2055, delta=2)
-        # burst: rise 0.9931638 V fast, 0.9903659 V slow
-        self.assertAlmostEqual(params["CPLD_BURST_RISE_NS"], 1e9 * (0.9931638 - 0.9903659) / 7.6e3, delta=0.01)
+        self.assertAlmostEqual(300 * US + (1.031 - trip) / 9.1e3 + delay, 308.6747 * US, delta=0.1 * NS)
+        self.assertAlmostEqual(params["CPLD_FALL_NS"], 2054, delta=2)
+        # burst: rise 0.9931609 V fast, 0.9903623 V slow
+        self.assertAlmostEqual(params["CPLD_BURST_RISE_NS"], 1e9 * (0.9931609 - 0.9903623) / 7.6e3, delta=0.01)
         self.assertGreater(params["CPO_RISE_MV"], params["CPO_FALL_MV"])
         self.assertGreater(params["CPMPP_FALL_NS"], 0)
 
@@ -135,10 +136,10 @@ class TimerTest(unittest.TestCase):
         loops = figures.printed_values(read_case("model_blk_loops.log"))
         timers = {"t_es_s": 2.2e-6, "t_eb_097_s": 0.576e-6, "i_vo_a": 0.12e-9, "i_vb_a": 0.0}
         params = figures.timer_parameters(loops, timers)
-        self.assertAlmostEqual(params["T_BIAS_NS"], 1e9 * (1.200730e-4 - 2.000388e-5), delta=0.01)
+        self.assertAlmostEqual(params["T_BIAS_NS"], 1e9 * (1.201173e-4 - 2.000388e-5), delta=0.01)
         self.assertAlmostEqual(params["T_EB_NS"], 576, delta=1e-6)
         # the rails' ammeters read the supply currents negative
-        self.assertAlmostEqual(params["I_CTL_VO"], 3.130129e-9 + 0.12e-9, delta=1e-15)
+        self.assertAlmostEqual(params["I_CTL_VO"], 3.155563e-9 + 0.12e-9, delta=1e-15)
         timers["t_es_s"] = -2.2e-6
         with self.assertRaises(figures.MeasureError):
             figures.timer_parameters(loops, timers)
