@@ -80,7 +80,8 @@ Brmoi r_moi 0 V={1/ic}*(v(LXA)-v(VOUT))
 Bzhs zh_s 0 V=v(zvin)-v(zlxa_s)
 Bzhf zh_f 0 V=v(zvin)-v(zlxa_f)
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* 10 TOhm from every node to ground (rshunt) lets the operating point converge at ss_cold
+.options method=gear reltol=1e-4 gmin=1e-15 rshunt=1e13
 .tran 1n 18u 0 10n
 .save v(VIN) v(VOUT) v(VBAT) v(LXA) v(LXB) v(vmax) v(en_mi) v(en_moi) v(en_mgb) v(en_mb) v(en_mob)
 + v(g_mi) v(g_moi) v(g_mgb) v(g_mb) v(g_mob) v(mi_on) v(moi_on) v(zc_hs) v(zc_hf) v(zc_bs) v(zc_bf)

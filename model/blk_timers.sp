@@ -25,7 +25,8 @@ Xl2 n2 eb_done vlog 0 sg13g2_inv_1
 X100 timer_rail vo=1.0 vb={vdd} ts={ts} tw={tw}
 X097 timer_rail vo=0.97 vb={vdd} ts={ts} tw={tw}
 
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15
+* 10 TOhm from every node to ground (rshunt) lets the operating point converge at ss_cold
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13
 .tran 1n 12u 0 5n
 .save v(x100.start) v(x100.es_done) v(x100.eb_done) v(x097.start) v(x097.es_done) v(x097.eb_done)
 + i(v.x100.vaout) i(v.x100.vabat) i(v.x097.vaout) i(v.x097.vabat)

@@ -275,18 +275,20 @@ def rising_edges(time, values, start, stop):
 
 
 def transmission_record(columns, summary, t_step, hold):
-    """tR+, vO's range, the lowest vO once settled, the assist's end after the load falls, buck packets."""
+    """tR+, vO's range, vO's lowest once CP_LD has first risen again (the cycles that the assist holds),
+    the assist's end after the load falls, buck packets."""
     time, vo, burst = columns["time"], columns["vo"], columns["burst"]
     t_fall = t_step + hold
     settle = measure.settle_time(time, vo, t_step, t_fall)
     if settle is None:
         raise MeasureError("vO was outside its band when the load fell")
+    recovered = rising_edges(time, columns["cld"], t_step, t_fall)
     ends = [t1 for t0, t1, v0, v1 in zip(time, time[1:], burst, burst[1:]) if t1 > t_fall and v0 >= 0.5 > v1]
     record = {
         "tr_rise_us": 1e6 * settle,
         "vo_min_v": measure.minimum(time, vo, t_step, time[-1])[1],
         "vo_max_v": measure.maximum(time, vo, t_step, time[-1])[1],
-        "vo_min_held_v": measure.minimum(time, vo, t_step + settle, t_fall)[1],
+        "vo_min_held_v": measure.minimum(time, vo, recovered[0], t_fall)[1] if recovered else None,
         "assist_end_us": 1e6 * (ends[0] - t_fall) if ends else None,
         "buck_packets": int(summary.get("buck_packets", 0)),
         "q_battery_uc": 1e6 * summary.get("q_buck_c", 0.0),
@@ -294,12 +296,13 @@ def transmission_record(columns, summary, t_step, hold):
     return record
 
 
-def light_dump_record(columns, summary, phases):
-    """vO's range, assist entries and the source's share, each load phase (time, load) to the next."""
+def light_dump_record(columns, summary, phases, settle=0.5e-3):
+    """vO's range and assist entries in each load phase (start time, load) up to the next, from settle
+    on (power-down release and the reference's start come first); the packets' destinations."""
     time, vo, burst = columns["time"], columns["vo"], columns["burst"]
     rows = []
     for (start, current), (stop, _) in zip(phases, phases[1:]):
-        begin = max(start, 0.5e-3)
+        begin = max(start, settle)
         rows.append({
             "from_s": start, "to_s": stop, "load_na": 1e9 * current,
             "vo_min_v": measure.minimum(time, vo, begin, stop)[1],

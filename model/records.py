@@ -96,7 +96,7 @@ def write(results, path):
     done = [(corner, found) for corner, found, _ in results if found]
     lines += ["Transmissions of 1 mA", "---------------------", "",
               "The load steps from 20 nA to 1 mA at 300 us, from vO at 1.031 V, at the corner's own vS, and falls",
-              "back to 20 nA after 0.5 or 7 ms. The held minimum is vO's lowest once tR+ is over.", ""]
+              "back to 20 nA after 0.5 or 7 ms. The held lowest is vO's lowest once CP_LD has first risen again.", ""]
     rows = []
     for corner, found in done:
         for name in ("transmission_0.5ms", "transmission_7ms"):

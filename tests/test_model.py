@@ -210,5 +210,80 @@ class ErrorAndEfficiencyTest(unittest.TestCase):
             figures.efficiency_pct(1.0e-9, 0.7e-9, 0)
 
 
+def columns_from(points, burst_points=(), cld_low=()):
+    """Model columns from vO corners (us, V) sampled every 0.01 us; burst 1 inside the spans (us) given,
+    cld 0 inside its own."""
+    time, vo = ramp(points)
+    burst = [1 if any(a * US <= t < b * US for a, b in burst_points) else 0 for t in time]
+    cld = [0 if any(a * US <= t < b * US for a, b in cld_low) else 1 for t in time]
+    zeros = [0] * len(time)
+    return {"time": time, "vo": vo, "vin": zeros, "vb": [1.8] * len(time), "cld": cld, "co": zeros,
+            "cmpp": zeros, "burst": burst}
+
+
+class RecordTest(unittest.TestCase):
+    def test_transmission(self):
+        print("a transmission record from a known waveform")
+        # step at 300 us, lowest 0.94 V at 309 us, back in the band 0.5 us later; CP_LD low from 307 us
+        # to 315 us, the cycles after it at 0.967 V lowest; the load falls at 340 us, overshoot to 1.02 V,
+        # assist from 308 us to 400 us
+        columns = columns_from([(299, 1.031), (300, 1.031), (309, 0.94), (315, 0.99), (320, 0.967), (340, 0.99),
+                                (342, 1.02), (420, 1.0)], [(308, 400)], [(307, 315)])
+        record = figures.transmission_record(columns, {"buck_packets": 30.0, "q_buck_c": 40e-9}, 300 * US, 40 * US)
+        self.assertAlmostEqual(record["tr_rise_us"], 9 + 0.01 / (0.05 / 6), delta=0.011)
+        self.assertAlmostEqual(record["vo_min_v"], 0.94, delta=1e-6)
+        self.assertAlmostEqual(record["vo_min_held_v"], 0.967, delta=1e-6)
+        self.assertAlmostEqual(record["vo_max_v"], 1.031, delta=1e-6)
+        self.assertAlmostEqual(record["assist_end_us"], 60.0, delta=0.011)
+        self.assertEqual(record["buck_packets"], 30)
+        self.assertAlmostEqual(record["q_battery_uc"], 0.04)
+
+    def test_transmission_outside_band_fails(self):
+        columns = columns_from([(299, 1.031), (300, 1.031), (309, 0.90), (340, 0.93), (360, 0.93)])
+        with self.assertRaises(figures.MeasureError):
+            figures.transmission_record(columns, {}, 300 * US, 40 * US)
+
+    def test_light_dump_phases(self):
+        columns = columns_from([(0, 1.0), (100, 1.01), (200, 0.99), (300, 1.02), (400, 0.98)], [(250, 260), (350, 360)])
+        phases = [(0.0, 20e-9), (200e-6, 40e-9), (400e-6, None)]
+        record = figures.light_dump_record(columns, {"harvest_to_vo": 7.0}, phases, settle=0.0)
+        first, second = record["phases"]
+        self.assertAlmostEqual(first["vo_max_v"], 1.01, delta=1e-6)
+        self.assertAlmostEqual(first["vo_min_v"], 0.99, delta=1e-6)
+        self.assertEqual(first["assist_entries"], 0)
+        self.assertAlmostEqual(second["vo_max_v"], 1.02, delta=1e-6)
+        self.assertAlmostEqual(second["load_na"], 40)
+        self.assertEqual(second["assist_entries"], 2)
+        self.assertEqual(record["harvest_to_vo"], 7)
+
+    def test_charge_reached_and_not(self):
+        print("CB's charge record, reached and short of 2.0 V")
+        time = [0.0, 50.0, 90.0, 100.0]
+        columns = {"time": time, "vb": [1.6, 1.7, 1.75, 1.76]}
+        summary = {"model_end_s": 100.0, "vb_end_v": 1.76, "e_source_j": 10e-6}
+        record = figures.charge_record(columns, summary, 1.6, 2.0)
+        self.assertFalse(record["reached"])
+        self.assertAlmostEqual(record["vb_rise_mv_per_s"], 1.0, delta=1e-9)
+        self.assertAlmostEqual(record["e_cb_uj"], 0.5 * 2.2 * (1.76 ** 2 - 1.6 ** 2), delta=1e-9)
+        summary = {"model_end_s": 40.0, "vb_end_v": 2.0, "e_source_j": 3e-6}
+        record = figures.charge_record({"time": [0.0, 40.0], "vb": [1.6, 2.0]}, summary, 1.6, 2.0)
+        self.assertTrue(record["reached"])
+        self.assertAlmostEqual(record["stored_pct"], 100 * 1.584 / 3.0, delta=1e-6)
+        with self.assertRaises(figures.MeasureError):
+            figures.charge_record(columns, {"model_end_s": 100.0}, 1.6, 2.0)
+
+    def test_columns_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wave.txt")
+            with open(path, "w") as handle:
+                handle.write("# time_s vo_v vin_v vb_v cld co cmpp burst\n0 1.0 0.17 1.8 1 1 0 0\n1e-6 1.0 0.17 1.8 1 1 0 1\n")
+            columns = figures.read_model_columns(path)
+            self.assertEqual(figures.rising_edges(columns["time"], columns["burst"], 0, 1), [1e-6])
+            with open(path, "w") as handle:
+                handle.write("0 1.0 0.17 1.8 1 1 0\n1e-6 1.0 0.17 1.8 1 1 0 1\n")
+            with self.assertRaises(figures.MeasureError):
+                figures.read_model_columns(path)
+
+
 if __name__ == "__main__":
     unittest.main()
