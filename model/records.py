@@ -4,8 +4,10 @@
 import argparse
 import concurrent.futures
 import datetime
+import glob
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -13,13 +15,15 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from run import CHARGE_LIMIT_S  # noqa: E402
+from run import CHARGE_LIMIT_S, corner_vs  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CONFIG = "signoff/slcr.toml"
 
 
 def command(corner):
-    return ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", f"build/records/{corner}"]
+    # the corner's own vS for both of the bench's rows, so that the bench runs once
+    return ["signoff", "sim", CONFIG, "model", "--corner", corner, "--at", f"vs={corner_vs(corner):g}",
+            "--out", f"build/records/{corner}"]
 
 
 def run_corner(corner):
@@ -28,25 +32,23 @@ def run_corner(corner):
     print(f"records: {corner} started", flush=True)
     environment = os.environ | {"SLCR_MODEL_RECORDS": "1"}
     done = subprocess.run(command(corner), cwd=ROOT, env=environment, capture_output=True, text=True)
-    folder = os.path.join(ROOT, "build", "records", corner, "spec", "model", corner)
-    path = os.path.join(folder, "records.json")
+    paths = glob.glob(os.path.join(ROOT, "build", "records", corner, "spec", "model", f"{corner}*", "records.json"))
+    path = paths[0] if paths else ""
+    folder = os.path.dirname(path) if path else os.path.join(ROOT, "build", "records", corner)
     minutes = (time.time() - started) / 60
     print(f"records: {corner} ended after {minutes:.1f} minutes", flush=True)
-    if not os.path.exists(path):
+    if not path:
         tail = ""
-        log = os.path.join(folder, "command.log")
-        if os.path.exists(log):
+        for log in glob.glob(os.path.join(folder, "spec", "model", f"{corner}*", "command.log")):
             with open(log, errors="replace") as handle:
                 lines = [line for line in handle.read().splitlines() if line.startswith("model:")]
-            tail = lines[-1] if lines else ""
-        return corner, None, tail or (done.stdout + done.stderr).strip().splitlines()[-1:] or "no output"
+            tail = lines[-1] if lines else tail
+        printed = (done.stdout + done.stderr).strip().splitlines()
+        return corner, None, tail or (printed[-1] if printed else "no output")
     with open(path) as handle:
         found = json.load(handle)
-    cpu = None
-    for line in done.stdout.splitlines():
-        if line.strip().startswith("cpu_s"):
-            cpu = line.split("=")[-1].strip()
-    return corner, found, f"CPU {cpu} s" if cpu else "done"
+    cpu = re.findall(r"\bcpu_s=([0-9.eE+-]+)", done.stdout)
+    return corner, found, f"done, {float(cpu[-1]):.0f} s of CPU" if cpu else "done"
 
 
 def number(value, digits=4):
@@ -85,7 +87,9 @@ def write(results, path):
         "simulation of the whole circuit. They were made by ``" + made + "`` on " + datetime.date.today().isoformat()
         + ", which runs for each corner:",
         "",
-        "``SLCR_MODEL_RECORDS=1 signoff sim " + CONFIG + " model --corner CORNER --out build/records/CORNER``",
+        "``SLCR_MODEL_RECORDS=1 signoff sim " + CONFIG + " model --corner CORNER --at vs=VS --out build/records/CORNER``",
+        "",
+        "with VS the corner's own source voltage.",
         "",
         "Runs",
         "----",

@@ -5,13 +5,14 @@ blk_timers printed every measure twice, and its own cpu_s (12.8 s) was half of t
 /usr/bin/time gave the ngspice process (24.8 s). blk_loops cost twice what it should.
 
 ## Cause
-In batch mode (ngspice -b), a deck with both dot-measures (.meas) and a .control section that says
-run simulates twice: once for the control section's run, and again for the deck's own analysis,
-after which the dot-measures are printed a second time. The cpu_s line, echoed inside the control
-section, comes between the two runs and so reads half. A ten-line RC deck shows the same.
+In batch mode (ngspice -b), a deck with both dot-measures that read the waveform (.meas ... find,
+when, trig) and a .control section that says run simulates twice: once for the control section's
+run, and again for the deck's own analysis, after which the dot-measures are printed a second time.
+The cpu_s line, echoed inside the control section, comes between the two runs and so reads half. A
+ten-line RC deck shows the same; with a dot-measure that only prints a parameter (param='...') it
+runs once.
 
 ## Fix
 The model's decks measure inside the control section (meas tran ...), with the times they need
 passed in by .csparam, and have no dot-measures. Each now runs once and its cpu_s agrees with the
-process's CPU time. benches/load_step.sp has both forms as well (.meas t_step_s and t_fall_s, and a
-control section that says run), so it runs twice too.
+process's CPU time.
