@@ -3,9 +3,10 @@
 .include @NETLIST@
 
 * each cell on its own rail through an ammeter, its start from an sg13g2_buf_1, its done into an
-* sg13g2_inv_1; the rails at 1.0 V (harvest) and at CP_LD's trip (assist), the battery at vdd
-.param ts=2u tw=4u
-.subckt timer_rail vo=1.0 vb=1.8 eb=1 ts=2u tw=4u
+* sg13g2_inv_1; the rails at 1.0 V (harvest) and at CP_LD's trip (assist), the battery at vdd; start
+* stays high 8 us, three times the longest delay at any corner, so that a slow cell still ends its run
+.param ts=2u tw=8u tend=18u
+.subckt timer_rail vo=1.0 vb=1.8 eb=1 ts=2u tw=8u
 Vout out 0 {vo}
 Rout out vout_a 1
 Vaout vout_a voutc 0
@@ -27,12 +28,13 @@ X097 timer_rail vo=0.97 vb={vdd} ts={ts} tw={tw}
 
 * 10 TOhm from every node to ground (rshunt) lets the operating point converge at ss_cold
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13
-.tran 1n 12u 0 5n
+.tran 1n {tend} 0 5n
 .save v(x100.start) v(x100.es_done) v(x100.eb_done) v(x097.start) v(x097.es_done) v(x097.eb_done)
 + i(v.x100.vaout) i(v.x100.vabat) i(v.x097.vaout) i(v.x097.vabat)
 
 * parameters that the measures below use
 .csparam t_idle={ts+tw+2u}
+.csparam t_end={tend}
 
 .control
 run
@@ -41,8 +43,8 @@ meas tran t_es_s trig v(x100.start) val=0.5 rise=1 targ v(x100.es_done) val=0.5 
 meas tran t_eb_097_s trig v(x097.start) val=0.485 rise=1 targ v(x097.eb_done) val=0.485 rise=1
 meas tran t_eb_100_s trig v(x100.start) val=0.5 rise=1 targ v(x100.eb_done) val=0.5 rise=1
 * idle current of both cells from the rail and the battery, after the run
-meas tran i_vo_a avg i(v.x100.vaout) from=$&t_idle to=12u
-meas tran i_vb_a avg i(v.x100.vabat) from=$&t_idle to=12u
+meas tran i_vo_a avg i(v.x100.vaout) from=$&t_idle to=$&t_end
+meas tran i_vb_a avg i(v.x100.vabat) from=$&t_idle to=$&t_end
 * CPU seconds of this ngspice process
 echo cpu_s = `awk 'BEGIN{p="self"; while(n<6){n++; f="/proc/" p "/stat"; getline l < f; close(f); split(l,a," "); if(a[2]=="(ngspice)"){printf "%.2f",(a[14]+a[15]+a[16]+a[17])/100; exit}; p=a[4]}}'`
 .endc

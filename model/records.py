@@ -29,14 +29,16 @@ def command(corner):
 def run_corner(corner):
     """Run the model bench in record mode at one corner; (corner, records or None, words on the run)."""
     started = time.time()
-    print(f"records: {corner} started", flush=True)
+    sys.stdout.write(f"records: {corner} started\n")
+    sys.stdout.flush()
     environment = os.environ | {"SLCR_MODEL_RECORDS": "1"}
     done = subprocess.run(command(corner), cwd=ROOT, env=environment, capture_output=True, text=True)
     paths = glob.glob(os.path.join(ROOT, "build", "records", corner, "spec", "model", f"{corner}*", "records.json"))
     path = paths[0] if paths else ""
     folder = os.path.dirname(path) if path else os.path.join(ROOT, "build", "records", corner)
     minutes = (time.time() - started) / 60
-    print(f"records: {corner} ended after {minutes:.1f} minutes", flush=True)
+    sys.stdout.write(f"records: {corner} ended after {minutes:.1f} minutes\n")
+    sys.stdout.flush()
     if not path:
         tail = ""
         for log in glob.glob(os.path.join(folder, "spec", "model", f"{corner}*", "command.log")):

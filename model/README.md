@@ -69,6 +69,34 @@ A row that asks for another vS than the corner's own (the efficiency's 0.5 V at 
 the block runs and the model only, since the transistor load step runs at the corner's own vS.
 The command exits non-zero when any simulation fails or a figure cannot be measured.
 
+## Results
+
+From `signoff sim` of this bench at each corner (the ctl_env of these runs was a stand-in: ctl's RTL
+unchanged, its timers and drivers as delays, in the interface that `model/ctl_env.sv` has). The
+transistor figures come from the whole circuit with hcmp_n, hcmp_p and ref_na extracted and the rest
+schematic; the model figures from the model, with its parameters from that run's block decks.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tr_spice_us (transistors) | 8.859 | 8.708 | 9.293 |
+| tr_model_us (model) | 8.740 | 8.545 | 9.165 |
+| tr_err_pct (row at most 20) | 1.34 | 1.88 | 1.37 |
+| eff_pct at vS 0.5 V (model, stretch row at least 60) | 75.7 | 69.0 | 79.1 |
+| CP_LD's idle falling trip (mV from VREFLD) and delay at 9.1 mV/us (ns) | -9.25, 2052 | -9.04, 1877 | -9.78, 2320 |
+| tES, tEB at vO 0.97 V (ns) | 2203, 576 | 2645, 921 | 1805, 376 |
+| hold, re-arm (us) | 48.7, 147 | 72.9, 225 | 29.4, 88.6 |
+| zcd trip, harvest and buck (mA) | 1.08, 0.96 | 0.86, 0.76 | 1.16, 0.99 |
+| cpu_s of the run at the corner's own vS | 346 | 461 | 397 |
+| cpu_s of the run at vS 0.5 V (efficiency row) | 152 | 182 | 400 |
+
+The model's vO reaches its lowest 0.1 to 0.16 us before the transistors': its first buck packet
+delivers the packet's average current from the moment MB closes, where the inductor's current ramps
+up from zero.
+
+![model and transistors at tt](../doc/plots/model_load_step_tt.png)
+
+The plot was made by `model/plot_window.py` from the run folder of the tt run above.
+
 ## Records
 
 `make records` runs the same bench at every corner with `SLCR_MODEL_RECORDS=1`, which replaces the
