@@ -275,8 +275,8 @@ def rising_edges(time, values, start, stop):
 
 
 def transmission_record(columns, summary, t_step, hold):
-    """tR+, vO's range, vO's lowest once CP_LD has first risen again (the cycles that the assist holds),
-    the assist's end after the load falls, buck packets."""
+    """tR+, vO's lowest, its lowest once CP_LD has first risen again (the cycles that the assist holds),
+    its highest after the load falls, the assist's end after that fall, buck packets."""
     time, vo, burst = columns["time"], columns["vo"], columns["burst"]
     t_fall = t_step + hold
     settle = measure.settle_time(time, vo, t_step, t_fall)
@@ -287,7 +287,7 @@ def transmission_record(columns, summary, t_step, hold):
     record = {
         "tr_rise_us": 1e6 * settle,
         "vo_min_v": measure.minimum(time, vo, t_step, time[-1])[1],
-        "vo_max_v": measure.maximum(time, vo, t_step, time[-1])[1],
+        "vo_max_after_fall_v": measure.maximum(time, vo, t_fall, time[-1])[1],
         "vo_min_held_v": measure.minimum(time, vo, recovered[0], t_fall)[1] if recovered else None,
         "assist_end_us": 1e6 * (ends[0] - t_fall) if ends else None,
         "buck_packets": int(summary.get("buck_packets", 0)),

@@ -108,9 +108,9 @@ def write(results, path):
         for name in ("transmission_0.5ms", "transmission_7ms"):
             record = found[name]
             rows.append([corner, name.split("_")[1], number(record["tr_rise_us"]), number(record["vo_min_v"]),
-                         number(record["vo_min_held_v"]), number(record["vo_max_v"]), number(record["assist_end_us"]),
+                         number(record["vo_min_held_v"]), number(record["vo_max_after_fall_v"]), number(record["assist_end_us"]),
                          number(record["buck_packets"]), number(record["q_battery_uc"])])
-    lines += table(["corner", "length", "tR+ (us)", "vO lowest (V)", "held lowest (V)", "vO highest (V)",
+    lines += table(["corner", "length", "tR+ (us)", "vO lowest (V)", "held lowest (V)", "vO highest after the fall (V)",
                     "assist ends after the fall (us)", "buck packets", "battery charge (uC)"], rows)
 
     lines += ["Light load dumps, 20 to 40 nA", "-----------------------------", "",

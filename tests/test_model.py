@@ -233,7 +233,7 @@ class RecordTest(unittest.TestCase):
         self.assertAlmostEqual(record["tr_rise_us"], 9 + 0.01 / (0.05 / 6), delta=0.011)
         self.assertAlmostEqual(record["vo_min_v"], 0.94, delta=1e-6)
         self.assertAlmostEqual(record["vo_min_held_v"], 0.967, delta=1e-6)
-        self.assertAlmostEqual(record["vo_max_v"], 1.031, delta=1e-6)
+        self.assertAlmostEqual(record["vo_max_after_fall_v"], 1.02, delta=1e-6)
         self.assertAlmostEqual(record["assist_end_us"], 60.0, delta=0.011)
         self.assertEqual(record["buck_packets"], 30)
         self.assertAlmostEqual(record["q_battery_uc"], 0.04)
