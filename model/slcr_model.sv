@@ -467,13 +467,22 @@ module slcr_model #(
 
   // ---------------------------------------------------------------- nodes
   //   CIN dvIN/dt = (vS - vIN)/RS - draw_vin                      exact over a step (tau = RS CIN)
-  //   CO  dvO/dt  = into_vo - i_load - I_CTL_VO
-  //   CB  dvB/dt  = into_vb - I_CTL_VB + (vbat - vB)/R_BAT        exact over a step (tau = R_BAT CB)
+  //   CO  dvO/dt  = into_vo - i_load - I_CTL_VO - ctl_vo
+  //   CB  dvB/dt  = into_vb - ctl_vb + (vbat - vB)/R_BAT          exact over a step (tau = R_BAT CB)
+  // The blocks on vmax (I_CTL_VB) draw from whichever of VBAT and VOUT is the higher, as vmax_sel does.
   real t_last = 0.0;
   real load_now = 0.0;
   real dt_max_ns = DT_MAX_NS;
   real e_source = 0.0;       // delivered by the source into VIN
   event tick;
+
+  function real ctl_vb;
+    ctl_vb = (vb >= vo) ? I_CTL_VB : 0.0;
+  endfunction
+
+  function real ctl_vo;
+    ctl_vo = (vb >= vo) ? 0.0 : I_CTL_VB;
+  endfunction
 
   task advance;
     real dt, v_end, decay;
@@ -483,13 +492,13 @@ module slcr_model #(
       decay = $exp(-dt / (RS * CIN));
       e_source = e_source + dt * (vs - vin) * vin / RS;
       vin = v_end + (vin - v_end) * decay;
-      vo = vo + (into_vo - load_now - I_CTL_VO) * dt / CO;
+      vo = vo + (into_vo - load_now - I_CTL_VO - ctl_vo()) * dt / CO;
       if (battery) begin
-        v_end = vbat + R_BAT * (into_vb - I_CTL_VB);
+        v_end = vbat + R_BAT * (into_vb - ctl_vb());
         decay = $exp(-dt / (R_BAT * CB));
         vb = v_end + (vb - v_end) * decay;
       end else
-        vb = vb + (into_vb - I_CTL_VB) * dt / CB;
+        vb = vb + (into_vb - ctl_vb()) * dt / CB;
       t_last = $realtime;
     end
     vmpp = MPP_RATIO * vs;
@@ -526,7 +535,7 @@ module slcr_model #(
 
   task plan_step;
     real rate_o, rate_in, next_s;
-    rate_o = (into_vo - load_now - I_CTL_VO) / CO;
+    rate_o = (into_vo - load_now - I_CTL_VO - ctl_vo()) / CO;
     rate_in = ((vs - vin) / RS - draw_vin) / CIN;
     next_s = 1e-9 * dt_max_ns;
     if (rate_o != 0.0 && DV_STEP / (rate_o < 0.0 ? -rate_o : rate_o) < next_s)

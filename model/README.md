@@ -19,6 +19,9 @@ each node follows its own equation exactly, with the currents held:
 | vO | CO dvO/dt = i_into_vO - i_load - I_CTL_VO |
 | vB | CB dvB/dt = i_into_vB - I_CTL_VB + (vbat - vB) / R_BAT |
 
+I_CTL_VO and I_CTL_VB are the controller's idle currents from VOUTC and from vmax. The blocks on vmax
+draw from VOUT instead once vB has fallen below vO, as vmax_sel switches.
+
 CP_O, CP_LD and CP_MPP are hysteretic comparators: an output rises a delay after its input passes the
 rising trip and falls a delay after it passes the falling trip. CP_LD has a second set of trips and
 delays at burst bias. The switching logic is ctl's own RTL, run unchanged inside `ctl_env` with its
@@ -83,7 +86,7 @@ schematic; the model figures from the model, with its parameters from that run's
 | tr_err_pct (row at most 20) | 1.34 | 1.88 | 1.37 |
 | eff_pct at vS 0.5 V (model, stretch row at least 60) | 75.7 | 69.0 | 79.1 |
 | CP_LD's idle falling trip (mV from VREFLD) and delay at 9.1 mV/us (ns) | -9.25, 2052 | -9.04, 1877 | -9.78, 2320 |
-| tES, tEB at vO 0.97 V (ns) | 2203, 576 | 2645, 921 | 1805, 376 |
+| tES; tEB at vO 0.97 V (ns) | 2203, 576 | 2645, 921 | 1805, 376 |
 | hold, re-arm (us) | 48.7, 147 | 72.9, 225 | 29.4, 88.6 |
 | zcd trip, harvest and buck (mA) | 1.08, 0.96 | 0.86, 0.76 | 1.16, 0.99 |
 | cpu_s of the run at the corner's own vS | 346 | 461 | 397 |
@@ -102,4 +105,4 @@ The plot was made by `model/plot_window.py` from the run folder of the tt run ab
 `make records` runs the same bench at every corner with `SLCR_MODEL_RECORDS=1`, which replaces the
 transistor window by the model's records, and writes `doc/records.rst`: 1 mA transmissions of 0.5 and
 7 ms, 20 to 40 nA light load dumps at vS 0.5 V, and CB's charge from 1.6 to 2.0 V at vS 0.5 V with no
-load. It takes about 10 CPU-minutes a corner.
+load. It takes about 8 CPU-minutes a corner.
