@@ -12,6 +12,9 @@
 Vvo vo_src 0 pwl(0 1.031 {ta} 1.031 {tb} 0.94 {tj} 0.94 {tk} 1.031 {te} 1.031 {tf} 0.94 {tc} 0.94 {td} 1.0
 + {th} 1.0 {ti} 0.94 {tg} 0.94 {tgg} 1.0)
 Rvo vo_src VOUTC 10
+* the bench's own cells (power-down, ctl's levels, next stages) on a rail of their own at vO, so
+* that their leakage is not counted as the controller's
+Rlog vo_src vlog 10
 * vIN 6 mV over VMPP, then a packet's fall at tp, 0.3 VMPP in 2.2 us
 .param tp=330u
 Vvin vin_src 0 pwl(0 {vmpp+6m} {tp} {vmpp+6m} {tp+2.2u} {0.7*vmpp})
@@ -26,10 +29,10 @@ Vmpp mpp 0 {vmpp}
 Rmpp mpp VMPP 10k
 CVMPP VMPP 0 1p
 
-* power-down released at 20 us, from an sg13g2 inverter on VOUTC as on the board
+* power-down released at 20 us, from an sg13g2 inverter as on the board
 Vpdn pd_n 0 pwl(0 0 20u 0 20.005u 1)
 Rpdn pd_n pd_in 1k
-XPD PD pd_in VOUTC 0 sg13g2_inv_1
+XPD PD pd_in vlog 0 sg13g2_inv_1
 
 * logic levels that ctl would drive: burst (CP_LD's bias and the hold's current), the assist hold's run
 * once vO stands still, the re-arm start; each timer runs while nothing else moves
@@ -40,9 +43,9 @@ Vra ra_src 0 pwl(0 0 {tra} 0 {tra+1n} 1)
 Rbu burst_src burst_in 1k
 Rho hold_src hold_in 1k
 Rra ra_src ra_in 1k
-XBBU burst burst_in VOUTC 0 sg13g2_buf_1
-XBHO hold_run hold_in VOUTC 0 sg13g2_buf_1
-XBRA ra_start ra_in VOUTC 0 sg13g2_buf_1
+XBBU burst burst_in vlog 0 sg13g2_buf_1
+XBHO hold_run hold_in vlog 0 sg13g2_buf_1
+XBRA ra_start ra_in vlog 0 sg13g2_buf_1
 
 * blocks as in slcr: supply and bias, comparators, hold and re-arm timers
 XSEL VBATC VOUTC vmax 0 vmax_sel
@@ -54,12 +57,12 @@ XRA ra_start ra_done ib_ra VOUTC 0 dly_hold side=53.3u
 XHOLD hold_run hold_done ib_hold VOUTC 0 dly_hold
 
 * next stage of each output, and the wire loads of slcr
-XLCO nco co VOUTC 0 sg13g2_inv_1
-XLLD ncld cld VOUTC 0 sg13g2_inv_1
-XLMP ncmpp cmpp VOUTC 0 sg13g2_inv_1
-XLOK nok bias_ok VOUTC 0 sg13g2_inv_1
-XLRA nra ra_done VOUTC 0 sg13g2_inv_1
-XLHO nho hold_done VOUTC 0 sg13g2_inv_1
+XLCO nco co vlog 0 sg13g2_inv_1
+XLLD ncld cld vlog 0 sg13g2_inv_1
+XLMP ncmpp cmpp vlog 0 sg13g2_inv_1
+XLOK nok bias_ok vlog 0 sg13g2_inv_1
+XLRA nra ra_done vlog 0 sg13g2_inv_1
+XLHO nho hold_done vlog 0 sg13g2_inv_1
 XCw1 co 0 cparasitic c=5f
 XCw2 cld 0 cparasitic c=5f
 XCw3 cmpp 0 cparasitic c=5f
@@ -71,10 +74,10 @@ XCw9 ib_hold 0 cparasitic c=10f
 XCw11 ib_ra 0 cparasitic c=10f
 XCw10 burst 0 cparasitic c=5f
 
-* steps of at most 0.2 us: CP_LD's latch at burst bias flips too slowly for longer ones (blk_hcmp_n)
+* steps of at most 0.1 us: CP_LD's latch at burst bias flips too slowly for longer ones
 * 10 TOhm from every node to ground (rshunt) lets the power-down operating point converge at ss_cold
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-15 rshunt=1e13
-.tran 2n {tend} 0 0.2u
+.tran 2n {tend} 0 0.1u
 .save v(VOUTC) v(VIN) v(VMPP) v(co) v(cld) v(cmpp) v(bias_ok) v(PD) v(burst) v(hold_run) v(hold_done)
 + v(ra_start) v(ra_done) i(Vvo) i(Vbat)
 

@@ -8,6 +8,9 @@
 .param tl=300u tm={tl+0.069/rs} tn={tm+0.06/rs}
 Vvo vo_src 0 pwl(0 1.031 {tl} 1.031 {tm} 0.962 {tn} 1.022)
 Rvo vo_src VOUTC 10
+* the bench's own cells (power-down, ctl's levels, next stages) on a rail of their own at vO, so
+* that their leakage is not counted as the controller's
+Rlog vo_src vlog 10
 * vIN about VMPP at rm: slow rise through the rising trip, slow fall through the falling one
 .param rm=5 u1=300u u2={u1+0.012/rm} u3={u2+0.018/rm}
 Vvin vin_src 0 pwl(0 {vmpp-6m} {u1} {vmpp-6m} {u2} {vmpp+6m} {u3} {vmpp-12m})
@@ -24,10 +27,10 @@ CVMPP VMPP 0 1p
 * vIN less VMPP, for the measures only
 Bvd vin_over_mpp 0 V=v(VIN)-v(VMPP)
 
-* power-down released at 20 us, from an sg13g2 inverter on VOUTC as on the board
+* power-down released at 20 us, from an sg13g2 inverter as on the board
 Vpdn pd_n 0 pwl(0 0 20u 0 20.005u 1)
 Rpdn pd_n pd_in 1k
-XPD PD pd_in VOUTC 0 sg13g2_inv_1
+XPD PD pd_in vlog 0 sg13g2_inv_1
 
 * burst, hold and re-arm held low as ctl keeps them at light load
 Vburst burst 0 0
@@ -41,10 +44,10 @@ XCPLD VOUTC VREFLD cld ib_ld vmax VOUTC 0 PD hcmp_n
 XCPMPP VIN VMPP cmpp ib_mpp VOUTC 0 PD hcmp_p
 
 * next stage of each output, and the wire loads of slcr
-XLCO nco co VOUTC 0 sg13g2_inv_1
-XLLD ncld cld VOUTC 0 sg13g2_inv_1
-XLMP ncmpp cmpp VOUTC 0 sg13g2_inv_1
-XLOK nok bias_ok VOUTC 0 sg13g2_inv_1
+XLCO nco co vlog 0 sg13g2_inv_1
+XLLD ncld cld vlog 0 sg13g2_inv_1
+XLMP ncmpp cmpp vlog 0 sg13g2_inv_1
+XLOK nok bias_ok vlog 0 sg13g2_inv_1
 XCw1 co 0 cparasitic c=5f
 XCw2 cld 0 cparasitic c=5f
 XCw3 cmpp 0 cparasitic c=5f

@@ -84,10 +84,10 @@ def write(results, path):
         "================================",
         "",
         "These records come from the real-number model (model/slcr_model.sv), whose parameters each run takes",
-        "from its own block simulations at that corner (model/blk_loops.sp, blk_timers.sp, blk_switches.sp,",
-        "the drawn comparators and reference extracted, the rest schematic). None of them is a transistor",
-        "simulation of the whole circuit. They were made by ``" + made + "`` on " + datetime.date.today().isoformat()
-        + ", which runs for each corner:",
+        "from its own block simulations at that corner (model/blk_loops.sp, blk_trips.sp, blk_timers.sp and",
+        "blk_switches.sp, with the drawn comparators and reference extracted and the rest schematic). None of",
+        "them is a transistor simulation of the whole circuit. They were made by",
+        "``" + made + "`` on " + datetime.date.today().isoformat() + ", which runs for each corner:",
         "",
         "``SLCR_MODEL_RECORDS=1 signoff sim " + CONFIG + " model --corner CORNER --at vs=VS --out build/records/CORNER``",
         "",
@@ -124,10 +124,10 @@ def write(results, path):
     lines += table(["corner", "time (s)", "load (nA)", "vO lowest (V)", "vO highest (V)", "assist entries"], rows)
 
     lines += ["Charging CB from 1.6 to 2.0 V", "-----------------------------", "",
-              f"vS 0.5 V, no load, no battery source: CB alone, from 1.6 V until it reaches 2.0 V or for at most "
-              f"{CHARGE_LIMIT_S} s. The stored energy is that gained by CB; the source's energy is what it delivered",
-              "into CIN over the same time. Where CB does not reach 2.0 V, the last column gives how fast vB still",
-              "rose over the last tenth of the run.", ""]
+              "vS 0.5 V, no load, no battery source: CB alone, from 1.6 V until it reaches 2.0 V or for at most",
+              f"{CHARGE_LIMIT_S} s. The stored energy is that gained by CB (negative where vB fell); the source's",
+              "energy is what it delivered into CIN over the same time. Where CB does not reach 2.0 V, the last",
+              "column gives how fast vB still moved over the last tenth of the run.", ""]
     rows = []
     for corner, found in done:
         record = found["cb_charge"]
@@ -135,7 +135,7 @@ def write(results, path):
         rows.append([corner, reached, number(record["e_cb_uj"]), number(record["e_source_uj"]), number(record["stored_pct"]),
                      number(record["harvest_to_vb"]), number(record["harvest_to_vo"]), number(record.get("vb_rise_mv_per_s"))])
     lines += table(["corner", "2.0 V", "stored (uJ)", "from the source (uJ)", "stored over source (%)",
-                    "packets to CB", "packets to CO", "vB rise at the end (mV/s)"], rows)
+                    "packets to CB", "packets to CO", "vB at the end (mV/s)"], rows)
     with open(path, "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")
 
