@@ -129,19 +129,235 @@ Operating conditions
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 15 15 15 12
+
+   * - quantity
+     - limit
+     - tt (27 C, vB 1.8 V)
+     - ss_cold (0 C, vB 1.6 V)
+     - ff_hot (70 C, vB 2.0 V)
+     - source, bench
+   * - tR+, 20 nA to 1 mA step until vO stays in 0.95-1.05 V
+     - at most 25 us
+     - 8.86 us
+     - run stops
+     - 9.29 us
+     - S+E, load_step
+   * - vO undershoot, 1 mA steps both ways
+     - at most 150 mV
+     - 48.7 mV
+     - run stops
+     - 51.6 mV
+     - S+E, load_step
+   * - vO overshoot, 1 mA steps both ways
+     - at most 150 mV
+     - 11.6 mV
+     - run stops
+     - 4.9 mV
+     - S+E, load_step
+   * - lowest vO at 20 nA, vS 0.15 / 0.5 V
+     - at least 0.95 V
+     - 0.9703 / 0.9703 V
+     - runs stop
+     - 0.9697 / 0.9697 V
+     - S+E, static
+   * - highest vO at 20 nA, vS 0.15 / 0.5 V
+     - at most 1.05 V
+     - 1.0171 / 1.0272 V
+     - runs stop
+     - 1.0133 / 1.0237 V
+     - S+E, static
+   * - vO at 20 nA over 4 mismatch samples
+     - 0.95 to 1.05 V
+     - 0.9663 to 1.0289 V where the samples end
+     - most samples stop
+     - 0.9657 to 1.0265 V
+     - S+E, static, samples 1-4
+   * - source power over its maximum, vS 0.15 / 0.5 V
+     - at least 80 %
+     - 91.4 / 98.0 %
+     - runs stop
+     - 91.8 / 98.1 %
+     - S+E, static
+   * - source power over its maximum at vS 0.5 V, typical
+     - at least 90 %
+     - 98.7 %
+     -
+     -
+     - S+E, idle
+   * - tES, harvest energize time
+     - 1.4 to 3.2 us
+     - 2.20 us
+     - 2.65 us
+     - 1.80 us
+     - S+E, tes
+   * - controller current at 20 nA load
+     - at most 30 nA
+     - 27.8 nA
+     -
+     -
+     - S+E, idle
+   * - controller current in power-down
+     - at most 5 nA
+     - 4.84 nA
+     -
+     -
+     - S+E, idle
+   * - power-down release to vO in its window, vo0 0.8 / 1.0 V
+     - at most 1000 us
+     - 108.0 / 99.7 us
+     - run stops / 224.0 us
+     - 49.6 / 42.0 us
+     - S+E, wake
+   * - the same with CIN charged to vS 0.5 V
+     - at most 1000 us
+     - 108.0 / 99.7 us
+     - 234.1 / 224.0 us
+     - (as above)
+     - S+E, wake
+   * - reference start after a battery ramp and PD release, VOUTC 1.0 / 0.8 V
+     - at most 1000 us
+     - 0.73 / 0.75 us
+     - 1.16 / 1.24 us
+     - 0.52 / 0.53 us
+     - S+E, ref_start
+   * - harvest packets at the maximum-power point after vIN comes down from vS
+     - at least 2
+     - 2
+     -
+     -
+     - S+E, idle
+   * - model tR+ against the transistors' tR+
+     - at most 20 %
+     - MODEL_TT
+     - MODEL_SS
+     - MODEL_FF
+     - M and S+E, model
+   * - power-stage efficiency, CIN to vO at vS 0.5 V (stretch)
+     - at least 60 %
+     - EFF_TT
+     - EFF_SS
+     - EFF_FF
+     - M, model
+   * - CP_LD falling trip from VREFLD (hcmp_n)
+     - at least -30 mV
+     - -8.93 mV
+     - -8.77 mV
+     - -9.37 mV
+     - E, blk_hcmp_n
+   * - CP_MPP rising trip from VMPP (hcmp_p)
+     - within 30 mV
+     - 1.19 mV
+     - 1.36 mV
+     - 0.58 mV
+     - E, blk_hcmp_p
+   * - ref_na start from PD release (ref_na)
+     - at most 1000 us
+     - 100.1 us
+     - 227.4 us
+     - 42.1 us
+     - E, blk_ref_na
+   * - logic bench: failed checks, RTL and netlist
+     - 0
+     - 0 of 48,478
+     -
+     -
+     - L, logic
+   * - logic reset test: outputs unknown after reset
+     - 0
+     - 0 of 13
+     -
+     -
+     - L, logic
+   * - logic: worst slack at slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 3.66 ns
+     -
+     -
+     - L, flow
+   * - logic: routing violations
+     - 0
+     - 0
+     -
+     -
+     - L, flow
+
+Sources: S+E, whole-circuit transistors with the three drawn blocks extracted and every other block
+from its schematic with estimated wire loads, the logic as synthesised sg13g2 cells; E, a drawn
+block alone, extracted; M, the real-number model, with its parameters from block runs at the same
+corner; L, the logic in Icarus or the kit's OpenROAD flow. Every figure comes from the CI run of
+``signoff run`` on each configuration in signoff/ (bench named in the last column); "run stops"
+means that ngspice ended the run with 'timestep too small' before the figure was decided.
+The corners vary vS too: 0.15 V at ss_cold and 0.5 V at ff_hot, unless the row names vS.
 
 Curves
 ------
 
-CURVES
+Load step at the three corners (the ss_cold run stops 102 us after the step, after vO has
+recovered):
+
+.. image:: plots/load_step_corners.png
+
+The two extremes of the 20 nA cycle at tt, vS 0.15 V: a harvest packet landing just under CP_O's
+rising trip (left) and vO's fall onto CP_LD's trip with the assist burst after it (right):
+
+.. image:: plots/limit_cycle_tt.png
+
+Power drawn from the source at vS 0.15 and 0.5 V against the source's maximum:
+
+.. image:: plots/harvest_vs.png
+
+Wake from vO 0.8 V (the ss_cold run stops where the assist hold ends):
+
+.. image:: plots/wake_0.8.png
+
+The model against the transistors over the load step's window at tt:
+
+.. image:: plots/model_load_step_tt.png
+
+The curves are drawn by doc/plot_datasheet.py (and model/plot_window.py) from the run folders of a
+``signoff run signoff/slcr.toml``; CB's charge from 1.6 to 2.0 V, a record of the model, is not run
+yet (signoff/pending, records).
 
 Drawn blocks
 ------------
 
-DRAWN_BLOCKS
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - layout
+   * - hcmp_n (CP_O, CP_LD)
+     - 48.3 x 45.9 um
+     - .. image:: plots/hcmp_n_layout.png
+          :width: 240px
+   * - hcmp_p (CP_MPP)
+     - 33.7 x 28.1 um
+     - .. image:: plots/hcmp_p_layout.png
+          :width: 240px
+   * - ref_na
+     - 81.7 x 144.1 um
+     - .. image:: plots/ref_na_layout.png
+          :width: 240px
+
+Each is drawn in Magic from the kit's device generators by one script under layout/, passes the
+kit's KLayout DRC with no error, matches its schematic in LVS, and is simulated from its extracted
+netlist in every whole-circuit bench.
 
 What is open
 ------------
 
-OPEN_ITEMS
+signoff/pending holds every open item with its reason. In short:
+
+- At ss_cold the whole-circuit runs stop with 'timestep too small' where the assist hold's timer
+  ends (load step, wake from 0.8 V) and in the static bench's phase that pulls vO onto CP_LD's trip,
+  so tR+, the over- and undershoot, the 20 nA window, the harvest and the wake from 0.8 V have no
+  figure there. The cause has not been found (doc/failures/slcr-ss-cold-assist-stops.md).
+- The drains end with 0.25 to 0.87 mA still in the inductor; the damper takes it.
+- A whole sign-off run takes about 300 CPU-minutes, not 240 (doc/failures/slcr-ci-budget.md).
+- The model's records (1 mA transmissions, light load dumps, CB's charge) are not run yet.
+
+These figures are from simulation; nothing has been measured on silicon.

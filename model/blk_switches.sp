@@ -41,7 +41,7 @@ XB6 en_md pmd_r VOUT 0 sg13g2_buf_1
 Il LXA LXB pwl(0 0 2000n 0 2050n {ic} 2750n {ic} 2800n 0 3500n 0 3550n {ic} 4250n {ic} 4300n 0
 + 6500n 0 6550n {-ic} 7250n {-ic} 7300n 0 8000n 0 8050n {-ic} 8750n {-ic} 8800n 0)
 
-Xdrv en_mi en_moi en_mgb en_mb en_mob en_md g_mi g_moi g_mgb g_mb g_mob g_md mi_on moi_on vmax VOUT 0 drv
+Xdrv en_mi en_moi en_mgb en_mb en_mob en_md g_mi g_moi g_mgb g_mb g_mob g_md mi_on moi_on mi_gate vmax VOUT 0 drv
 Xpwr VIN LXA LXB VOUT VBAT g_mi g_moi g_mgb g_mb g_mob g_md vmax 0 pwr
 XL1 mi_on_b mi_on VOUT 0 sg13g2_inv_1
 XL2 moi_on_b moi_on VOUT 0 sg13g2_inv_1

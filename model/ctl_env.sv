@@ -14,6 +14,9 @@ module ctl_env_timer #(
   input  logic start,
   output logic done
 );
+  // a cell at rest has its ramp discharged: done low from power-up, as in cells/dly_*.spice
+  initial done = 1'b0;
+
   always @(posedge start) begin : ramp
     #(T_NS) done = 1'b1;
   end

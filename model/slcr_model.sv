@@ -26,7 +26,7 @@ module hcmp_model #(
 
   initial out = 0;
 
-  always @* begin
+  always_comb begin
     rise_v  = burst ? BURST_RISE_V : RISE_V;
     fall_v  = burst ? BURST_FALL_V : FALL_V;
     rise_ns = burst ? BURST_RISE_NS : RISE_NS;

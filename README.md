@@ -42,27 +42,33 @@ it costs; `signoff/pending` lists every open item with its reason.
 | vo_undershoot | at most 150 mV | 48.7 mV | run stops | 51.6 mV | open at ss_cold |
 | vo_overshoot | at most 150 mV | 11.6 mV | run stops | 4.9 mV | open at ss_cold |
 | vo_low: lowest vO at 20 nA (vS 0.15 / 0.5 V) | at least 0.95 V | 0.9703 / 0.9703 V | runs stop | 0.9697 / 0.9697 V | open at ss_cold |
-| vo_high: highest vO at 20 nA (vS 0.15 / 0.5 V) | at most 1.05 V | 1.0171 / 1.0272 V | runs stop | 1.0133 / 1.0238 V | open at ss_cold |
-| vo_low_mismatch, vo_high_mismatch (4 samples) | as above | 0.9663 to 1.0302 V, 7 of 8 samples | 1 of 8 samples ended (0.9695 / 1.0206 V) | 0.9657 to 1.0265 V, 7 of 8 samples | open |
+| vo_high: highest vO at 20 nA (vS 0.15 / 0.5 V) | at most 1.05 V | 1.0171 / 1.0272 V | runs stop | 1.0133 / 1.0237 V | open at ss_cold |
+| vo_low_mismatch, vo_high_mismatch (4 samples) | as above | 0.9663 to 1.0289 V where the samples end | most samples stop | 0.9657 to 1.0265 V | open |
 | harvest_corners: source power over its maximum | at least 80 % | 91.4 / 98.0 % | runs stop | 91.8 / 98.1 % | open at ss_cold |
 | harvest_tt | at least 90 % | 98.7 % | | | met |
 | tes: harvest energize time | 1.4 to 3.2 us | 2.20 us | 2.65 us | 1.80 us | met |
-| i_ctl: controller current at 20 nA | at most 30 nA | 27.6 nA | | | met |
-| i_pd: controller current in power-down | at most 5 nA | 4.67 nA | | | met |
+| i_ctl: controller current at 20 nA | at most 30 nA | 27.8 nA | | | met |
+| i_pd: controller current in power-down | at most 5 nA | 4.84 nA | | | met |
 | wake: release to vO settled (vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | run stops / 224.0 us | 49.6 / 42.0 us | open at ss_cold |
-| wake_charged_cin (vS 0.5 V, vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | run stops / 224.0 us | (the row wake) | open at ss_cold |
+| wake_charged_cin (vS 0.5 V, vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | 234.1 / 224.0 us | (the row wake) | met |
 | ref_start, ref_start_voutc_low | at most 1000 us | 0.5 to 1.2 us over ramps, corners and VOUTC 0.8 / 1.0 V | | | met |
 | mpp_resume (own row) | at least 2 packets | 2 | | | met |
+| model_tr_rise: model's tR+ against the transistors' | at most 20 % | MODEL_TT | MODEL_SS | MODEL_FF | MODEL_STATUS |
+| efficiency (stretch): CIN to vO at vS 0.5 V, model | at least 60 % | EFF_TT | EFF_SS | EFF_FF | stretch |
+| logic_bench: failed checks of the logic's bench (RTL and netlist) | 0 | 0 of 48,478 | | | met |
+| logic_reset: outputs unknown after reset in Icarus | 0 | 0 of 13 | | | met |
+| logic_slack: worst slack, slow and fast corners, 5 % derate | at least 0 ns | 3.66 ns | | | met |
+| logic_route: routing violations | 0 | 0 | | | met |
 | cp_ld_trip_fall (hcmp_n, extracted) | at least -30 mV | -8.93 mV | -8.77 mV | -9.37 mV | met |
 | cp_mpp_trip_rise (hcmp_p, extracted) | within 30 mV | 1.19 mV | 1.36 mV | 0.58 mV | met |
 | ref_na_start (ref_na, extracted) | at most 1000 us | 100.1 us | 227.4 us | 42.1 us | met |
-| model_tr_rise, logic_bench, logic_reset, logic_slack, logic_route | | not built | | | open |
 
 At ss_cold the load step and the wake from 0.8 V stop with 'timestep too small' where the assist
-hold's timer trips (doc/failures/slcr-ss-cold-assist-stops.md); the timer's own faults found on the
-way are mended (doc/failures/dly_hold-runt-done.md), the stop is not. At ff_hot the disabled zero-current
-detector used to draw 290 nA from VIN, more than the source gives, so harvesting stopped after one
-packet; its protectors now follow its enable (doc/failures/zcd-vin-leakage.md).
+hold's timer trips (doc/failures/slcr-ss-cold-assist-stops.md), and the static runs stop in the phase
+that pulls vO onto CP_LD's trip; the cause is not found. The logic's own bench found MI turned on
+behind MOI's back when the logic starts with CP_LD low; a turn-on of MI now runs until its gate is
+sensed on (doc/failures/logic-mi-pulse-at-start.md). The full specification, figure by figure, with
+the curves, is in doc/datasheet.rst.
 
 ![load step at tt](doc/plots/load_step_tt.png)
 
