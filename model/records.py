@@ -15,7 +15,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from run import CHARGE_LIMIT_S, corner_vs  # noqa: E402
+from run import CHARGE_FLOOR_V, CHARGE_LIMIT_S, corner_vs  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CONFIG = "signoff/slcr.toml"
 
@@ -124,10 +124,12 @@ def write(results, path):
     lines += table(["corner", "time (s)", "load (nA)", "vO lowest (V)", "vO highest (V)", "assist entries"], rows)
 
     lines += ["Charging CB from 1.6 to 2.0 V", "-----------------------------", "",
-              "vS 0.5 V, no load, no battery source: CB alone, from 1.6 V until it reaches 2.0 V or for at most",
-              f"{CHARGE_LIMIT_S} s. The stored energy is that gained by CB (negative where vB fell); the source's",
-              "energy is what it delivered into CIN over the same time. Where CB does not reach 2.0 V, the last",
-              "column gives how fast vB still moved over the last tenth of the run.", ""]
+              "vS 0.5 V, no load, no battery source: CB alone, from 1.6 V until it reaches 2.0 V, for at most",
+              f"{CHARGE_LIMIT_S} s, or until it has fallen to {CHARGE_FLOOR_V} V (where the controller's own draw",
+              "from VBAT outweighs the harvest, and the buck could soon no longer carry vO). The stored energy is",
+              "that gained by CB (negative where vB fell); the source's energy is what it delivered into CIN over",
+              "the same time. Where CB does not reach 2.0 V, the last column gives how fast vB still moved over",
+              "the last tenth of the run.", ""]
     rows = []
     for corner, found in done:
         record = found["cb_charge"]

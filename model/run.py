@@ -155,15 +155,18 @@ def light_dump_lines(vdd):
     return lines
 
 
-# CB's charge is followed this long at most; the controller's own draw from VBAT may stop it short of 2.0 V
+# CB's charge is followed this long at most; the controller's own draw from VBAT may stop it short of 2.0 V.
+# Where that draw outweighs the harvest, vB falls, and the run ends at 1.2 V: below vO and some margin the
+# buck can no longer carry vO, and a boost from a depleted battery is not part of the design
 CHARGE_LIMIT_S = 600
+CHARGE_FLOOR_V = 1.2
 
 
 def charge_lines():
     vs = 0.5
     return [f"vs {vs}", "vbat 1.6", "battery 0", "vo0 1.0", f"vin0 {0.59 * vs - 2e-3}", "vb0 1.6",
-            "pd_until 20e-6", f"stop {CHARGE_LIMIT_S}", "stop_vb 2.0", "dt_max 1e-3", "record_dv 5e-3", "record_dt 10e-3",
-            "load 0 0"]
+            "pd_until 20e-6", f"stop {CHARGE_LIMIT_S}", "stop_vb 2.0", f"stop_vb_low {CHARGE_FLOOR_V}",
+            "dt_max 1e-3", "record_dv 5e-3", "record_dt 10e-3", "load 0 0"]
 
 
 def records(vvp, folder, vdd, vs):

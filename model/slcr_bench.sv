@@ -13,7 +13,7 @@ module slcr_bench;
   real vo0 = 1.0, vin0 = 0.1, vb0 = 1.8;
   real pd_until = 20e-6, stop_at = 1e-3;
   real record_from = 1e30, record_dt = 1e-6, record_dv = 1e-3;
-  real stop_vb = 0.0, dt_max = 0.0;
+  real stop_vb = 0.0, stop_vb_low = 0.0, dt_max = 0.0;
   real load_t [0:LOAD_MAX - 1];
   real load_i [0:LOAD_MAX - 1];
   integer loads = 0;
@@ -67,6 +67,7 @@ module slcr_bench;
         else if (key == "record_dt") record_dt = a;
         else if (key == "record_dv") record_dv = a;
         else if (key == "stop_vb") stop_vb = a;
+        else if (key == "stop_vb_low") stop_vb_low = a;
         else if (key == "dt_max") dt_max = a;
         else if (key == "wave") got = $sscanf(line, "%s %s", key, wave_path);
         else if (key == "load") begin
@@ -101,6 +102,7 @@ module slcr_bench;
   always @(dut.tick) begin
     write_sample();
     if (stop_vb > 0.0 && vb >= stop_vb) finish_run();
+    if (stop_vb_low > 0.0 && vb <= stop_vb_low) finish_run();
   end
   always @(cld or co or cmpp or burst) if (wave != 0) begin
     $fdisplay(wave, "%.9e %.7e %.7e %.7e %0d %0d %0d %0d", 1e-9 * $realtime, vo, vin, vb, cld === 1'b1,

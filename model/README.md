@@ -82,15 +82,16 @@ schematic; the model figures from the model, with its parameters from that run's
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | tr_spice_us (transistors) | 8.859 | 8.708 | 9.293 |
-| tr_model_us (model) | 8.740 | 8.545 | 9.165 |
-| tr_err_pct (row at most 20) | 1.34 | 1.88 | 1.37 |
+| tr_model_us (model) | 8.741 | 8.545 | 9.167 |
+| tr_err_pct (row at most 20) | 1.33 | 1.87 | 1.35 |
 | eff_pct at vS 0.5 V (model, stretch row at least 60) | 75.7 | 69.0 | 79.1 |
-| CP_LD's idle falling trip (mV from VREFLD) and delay at 9.1 mV/us (ns) | -9.25, 2052 | -9.04, 1877 | -9.78, 2320 |
-| tES; tEB at vO 0.97 V (ns) | 2203, 576 | 2645, 921 | 1805, 376 |
+| CP_LD's idle falling trip (mV from VREFLD) and delay at 9.1 mV/us (ns) | -9.22, 2056 | -9.04, 1878 | -9.68, 2332 |
+| tES; tEB at vO 0.97 V (ns) | 2203; 576 | 2645; 921 | 1805; 376 |
 | hold, re-arm (us) | 48.7, 147 | 72.9, 225 | 29.4, 88.6 |
 | zcd trip, harvest and buck (mA) | 1.08, 0.96 | 0.86, 0.76 | 1.16, 0.99 |
-| cpu_s of the run at the corner's own vS | 346 | 461 | 397 |
-| cpu_s of the run at vS 0.5 V (efficiency row) | 152 | 182 | 400 |
+| controller's idle current from VOUTC and from vmax (nA) | 3.3, 25.1 | 2.3, 25.2 | 36.2, 27.5 |
+| cpu_s of the run at the corner's own vS | 239 | 278 | 231 |
+| cpu_s of the run at vS 0.5 V (efficiency row) | 129 | 123 | 231 |
 
 The model's vO reaches its lowest 0.1 to 0.16 us before the transistors': its first buck packet
 delivers the packet's average current from the moment MB closes, where the inductor's current ramps
