@@ -107,3 +107,11 @@ The plot was made by `model/plot_window.py` from the run folder of the tt run ab
 transistor window by the model's records, and writes `doc/records.rst`: 1 mA transmissions of 0.5 and
 7 ms, 20 to 40 nA light load dumps at vS 0.5 V, and CB's charge from 1.6 to 2.0 V at vS 0.5 V with no
 load. It takes about 8 CPU-minutes a corner.
+
+In the last records (doc/records.rst) the 7 ms transmission draws 7.0 uC from the battery at every
+corner and the assist ends 30 to 75 us after the load falls. CB does not reach 2.0 V at vS 0.5 V with
+no load: the blocks on vmax draw about 25 nA from it, close to what the harvest delivers at 1.8 V, so
+after 600 s vB stands at 1.84 V (tt) and 1.73 V (ss_cold) and still rises by a few hundredths of a
+millivolt a second; at ff_hot, where the controller also draws 36 nA from VOUTC, vB falls to 1.2 V
+in 49 s, and a 40 nA load already needs the battery's assist.
+
