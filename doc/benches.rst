@@ -70,11 +70,14 @@ and the packet larger, on the safe side.
 Each deck checks after every pause that its stop condition was met, and ends otherwise: ngspice
 starts the analysis again from the beginning when a run that failed is resumed.
 
-CPU of the last CI run
-----------------------
+CPU of a whole signoff run
+--------------------------
 
-From the decks' own ``cpu_s`` in the CI run of the clean clone (``bash .ci/run``); a run that stops
-with 'timestep too small' prints none.
+From the decks' own ``cpu_s`` in ``signoff run -j 5 signoff/slcr.toml`` of de1e278, whose circuits and
+whole-circuit decks are those of this commit, on this machine while other runs shared its 8 cores (the
+model bench from its own runs at each corner, later); a run that stops with 'timestep too small'
+prints none. Under that load five static runs and the load step at ff_hot reached their time limits
+there; they end in a CI run that has the machine to itself.
 
 .. list-table::
    :header-rows: 1
@@ -86,34 +89,37 @@ with 'timestep too small' prints none.
      - notes
    * - load_step
      - 3
-     - 923 (tt), 1,007 (ff_hot); ss_cold stopped after 684
-     - 642 (tt) and 850 (ff_hot) time points a microsecond in the burst
+     - 918 (tt); ss_cold stopped after 669
+     - 641 time points a microsecond in the burst at tt; ff_hot took 1,007 s in the CI run of 47e35ae
    * - static
      - 30
-     - 283 to 425 where they ended
-     - 19 ended; 9 at ss_cold and one each at tt and ff_hot stopped or started void (signoff/pending)
+     - 327 to 608 where they ended
+     - the mismatch samples cost more than the nominal runs (450 to 608 s against 327 to 451 s)
    * - wake
      - 10
-     - 125 to 242 from vo0 1.0 V; 651 to 850 from vo0 0.8 V
-     - from vo0 0.8 V the assist's burst of about eight buck packets is most of it; both ss_cold runs
-       from 0.8 V stopped
+     - 106 to 276 from vo0 1.0 V; 419 to 807 from vo0 0.8 V
+     - from vo0 0.8 V the assist's burst of about eight buck packets is most of it
    * - idle
      - 1
-     - 636
+     - 681
      - two packets at VMPP, 8.5 ms in all
    * - tes
-     - 3, and 3 for the planted fault
-     - 117 to 214
+     - 3, and 6 for the two planted faults that it catches
+     - 157 to 333
      - about 1,900 points in the packet
+   * - model
+     - 6 (each corner at its own vS, and at vS 0.5 V for the efficiency)
+     - 120 to 284
+     - the transistor load step's window is most of it; the block decks 2 minutes
    * - ref_start
      - 12
      - a few seconds each
      - ref_na and vmax_sel alone
+   * - logic, flow
+     - 1 each
+     - 7; 65
+     - Icarus twice (RTL and netlist) and the reset test; the kit's OpenROAD flow at two corners
 
-The rows of ``signoff run signoff/slcr.toml`` took 41.6 minutes of wall time on 8 cores (report.json,
-checks.spec.seconds), the planted fault 3 minutes more, and the whole CI run about 50 minutes. The 34
-whole-circuit runs that printed their CPU took 223 CPU-minutes; with the 13 that stopped without
-printing it (11 static, 2 wake) and ref_start's seconds, about 290 CPU-minutes, against
-CI's 30 minutes and 240 CPU-minutes. Static is most of it: 30 runs of 5 to 7 minutes, each with a
-packet, an assist burst and about 4,000 points of ramps that place its phases. The overrun stays on
-signoff/pending (ci_budget).
+The whole-circuit runs take about 300 CPU-minutes in all, against CI's 240, and more than 30 minutes
+of wall time on 8 cores: the overrun stays on signoff/pending (ci_budget), with the attempts to cut
+it in doc/failures/slcr-ci-budget.md.

@@ -231,15 +231,15 @@ Characteristics
      - S+E, idle
    * - model tR+ against the transistors' tR+
      - at most 20 %
-     - MODEL_TT
-     - MODEL_SS
-     - MODEL_FF
+     - 1.34 %
+     - 1.93 %
+     - 1.28 %
      - M and S+E, model
    * - power-stage efficiency, CIN to vO at vS 0.5 V (stretch)
      - at least 60 %
-     - EFF_TT
-     - EFF_SS
-     - EFF_FF
+     - 75.7 %
+     - 69.0 %
+     - 79.1 %
      - M, model
    * - CP_LD falling trip from VREFLD (hcmp_n)
      - at least -30 mV
@@ -318,8 +318,7 @@ The model against the transistors over the load step's window at tt:
 .. image:: plots/model_load_step_tt.png
 
 The curves are drawn by doc/plot_datasheet.py (and model/plot_window.py) from the run folders of a
-``signoff run signoff/slcr.toml``; CB's charge from 1.6 to 2.0 V, a record of the model, is not run
-yet (signoff/pending, records).
+``signoff run signoff/slcr.toml``. CB's charge, the model's record, is a table in doc/records.rst.
 
 Drawn blocks
 ------------
@@ -358,6 +357,7 @@ signoff/pending holds every open item with its reason. In short:
   figure there. The cause has not been found (doc/failures/slcr-ss-cold-assist-stops.md).
 - The drains end with 0.25 to 0.87 mA still in the inductor; the damper takes it.
 - A whole sign-off run takes about 300 CPU-minutes, not 240 (doc/failures/slcr-ci-budget.md).
-- The model's records (1 mA transmissions, light load dumps, CB's charge) are not run yet.
+- In the model's records (doc/records.rst), CB does not charge from 1.6 to 2.0 V at vS 0.5 V with
+  no load: the blocks on vmax draw about as much from the battery as the source gives.
 
 These figures are from simulation; nothing has been measured on silicon.

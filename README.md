@@ -53,8 +53,8 @@ it costs; `signoff/pending` lists every open item with its reason.
 | wake_charged_cin (vS 0.5 V, vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | 234.1 / 224.0 us | (the row wake) | met |
 | ref_start, ref_start_voutc_low | at most 1000 us | 0.5 to 1.2 us over ramps, corners and VOUTC 0.8 / 1.0 V | | | met |
 | mpp_resume (own row) | at least 2 packets | 2 | | | met |
-| model_tr_rise: model's tR+ against the transistors' | at most 20 % | MODEL_TT | MODEL_SS | MODEL_FF | MODEL_STATUS |
-| efficiency (stretch): CIN to vO at vS 0.5 V, model | at least 60 % | EFF_TT | EFF_SS | EFF_FF | stretch |
+| model_tr_rise: model's tR+ against the transistors' | at most 20 % | 1.34 % (8.74 against 8.86 us) | 1.93 % | 1.28 % | met |
+| efficiency (stretch): CIN to vO at vS 0.5 V, model | at least 60 % | 75.7 % | 69.0 % | 79.1 % | met (stretch) |
 | logic_bench: failed checks of the logic's bench (RTL and netlist) | 0 | 0 of 48,478 | | | met |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 of 13 | | | met |
 | logic_slack: worst slack, slow and fast corners, 5 % derate | at least 0 ns | 3.66 ns | | | met |
