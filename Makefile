@@ -12,7 +12,7 @@ JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := hcmp_p hcmp_n ref_na
 
-.PHONY: all layout layout-plots flow reset-test sim model signoff test check demo crossings records logic logic-bench clean
+.PHONY: all layout layout-plots flow reset-test sim model signoff test check demo datasheet-plots crossings records logic logic-bench clean
 
 all: build/rtl/ctl.spice layout
 
@@ -92,6 +92,12 @@ demo: all
 	-signoff sim $(CONFIG) load_step --corner tt
 	@test -x build/venv/bin/python || ($(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib)
 	build/venv/bin/python doc/plot_load_step.py build/signoff/slcr.sim.load_step/spec/load_step/tt/load_step.raw doc/plots/load_step_tt.png
+
+# the datasheet's curves from the run folders of the last `make signoff` (or SPEC=another spec folder)
+SPEC ?= build/signoff/slcr/spec
+datasheet-plots:
+	@test -x build/venv/bin/python || ($(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib)
+	build/venv/bin/python doc/plot_datasheet.py $(SPEC) doc/plots
 
 # every block bench, wake and load_step at the four corner crossings, outside CI: hours of CPU.
 # JOBS runs at a time; doc/crossings.rst is written from them, failures too

@@ -317,8 +317,12 @@ The model against the transistors over the load step's window at tt:
 
 .. image:: plots/model_load_step_tt.png
 
-The curves are drawn by doc/plot_datasheet.py (and model/plot_window.py) from the run folders of a
-``signoff run signoff/slcr.toml``. CB's charge, the model's record, is a table in doc/records.rst.
+The curves are drawn by doc/plot_datasheet.py (``make datasheet-plots``) and model/plot_window.py
+from run folders of ``signoff run signoff/slcr.toml`` on de1e278, whose circuits and decks are
+those of this release; the load step at ff_hot, which reached its time limit in that run on a shared
+machine, comes from ``signoff sim signoff/slcr.toml load_step --corner ff_hot`` of the same commit
+(tR+ 9.28 us, 738 s of CPU), and the model's plot from ``signoff sim`` of the model bench at tt.
+CB's charge, the model's record, is a table in doc/records.rst.
 
 Drawn blocks
 ------------

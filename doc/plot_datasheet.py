@@ -42,6 +42,18 @@ def raw_of(folder, bench):
     return measure.read_raw(path) if os.path.exists(path) else None
 
 
+def missing_run(folder):
+    """Why a run left no raw file: ngspice's stop, with its time, or no file at all."""
+    log = os.path.join(folder, "run.log")
+    if os.path.exists(log):
+        with open(log) as handle:
+            for line in handle:
+                if "Timestep too small" in line:
+                    at = line.split("time =")[1].split(",")[0].strip()
+                    return f"ngspice stopped at {1e6 * float(at):.1f} us"
+    return "no raw file"
+
+
 def finish(figure, path, title):
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
@@ -58,7 +70,7 @@ def load_steps(spec, out):
         folder = os.path.join(spec, "load_step", corner)
         columns = raw_of(folder, "load_step")
         if columns is None:
-            notes.append(f"{corner}: no raw file")
+            notes.append(f"{corner}: {missing_run(folder)}")
             continue
         run = os.path.join(folder, "run.sp")
         t_step = deck_param(run, "t_step")
@@ -146,7 +158,7 @@ def wakes(spec, out):
         folder = os.path.join(spec, "wake", f"{corner}_vo0_0.8")
         columns = raw_of(folder, "wake")
         if columns is None:
-            notes.append(f"{corner}: no raw file")
+            notes.append(f"{corner}: {missing_run(folder)}")
             continue
         time = columns["time"]
         if not posted(folder):
