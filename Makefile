@@ -12,7 +12,7 @@ JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := hcmp_p hcmp_n ref_na
 
-.PHONY: all layout layout-plots flow reset-test sim signoff test check demo crossings logic logic-bench clean
+.PHONY: all layout layout-plots flow reset-test sim model signoff test check demo datasheet-plots crossings records logic logic-bench clean
 
 all: build/rtl/ctl.spice layout
 
@@ -65,6 +65,10 @@ layout-plots: layout
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the real-number model's bench at one corner: block runs, the model, the transistor load-step window
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # the whole sign-off, as CI runs it
 signoff: all
 	signoff run $(CONFIG)
@@ -89,10 +93,21 @@ demo: all
 	@test -x build/venv/bin/python || ($(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib)
 	build/venv/bin/python doc/plot_load_step.py build/signoff/slcr.sim.load_step/spec/load_step/tt/load_step.raw doc/plots/load_step_tt.png
 
+# the datasheet's curves from the run folders of the last `make signoff` (or SPEC=another spec folder)
+SPEC ?= build/signoff/slcr/spec
+datasheet-plots:
+	@test -x build/venv/bin/python || ($(PYTHON) -m venv build/venv && build/venv/bin/pip install -q matplotlib)
+	build/venv/bin/python doc/plot_datasheet.py $(SPEC) doc/plots
+
 # every block bench, wake and load_step at the four corner crossings, outside CI: hours of CPU.
 # JOBS runs at a time; doc/crossings.rst is written from them, failures too
 crossings: all
 	$(PYTHON) crossings/run.py -j $(JOBS)
+
+# the model's records at every corner, outside CI: 1 mA transmissions, light load dumps, CB's charge;
+# JOBS corners at a time, each with one ngspice; doc/records.rst is written from them, failures too
+records: all
+	$(PYTHON) model/records.py -j $(JOBS)
 
 clean:
 	rm -rf build spec
