@@ -76,8 +76,12 @@ CPU of a whole signoff run
 From the decks' own ``cpu_s`` in ``signoff run -j 5 signoff/slcr.toml`` of de1e278, whose circuits and
 whole-circuit decks are those of this commit, on this machine while other runs shared its 8 cores (the
 model bench from its own runs at each corner, later); a run that stops with 'timestep too small'
-prints none. Under that load five static runs and the load step at ff_hot reached their time limits
-there; they end in a CI run that has the machine to itself.
+prints none. Under that load two static runs and the load step at ff_hot reached their time limits.
+The next CI run, on 365a97d with the machine to itself, printed less CPU for the same runs: static
+242 to 318 s, load_step 743 (tt) and 752 s (ff_hot), the wake from vo0 0.8 V 424 to 691 s, idle 476 s,
+tes 87 to 178 s, the model bench 127 to 303 s a run; 210 CPU-minutes for the runs that printed it,
+39 minutes of wall time for the rows. Three static samples there start from ngspice's transient
+operating point in a wrong state and are void (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +124,6 @@ there; they end in a CI run that has the machine to itself.
      - 7; 65
      - Icarus twice (RTL and netlist) and the reset test; the kit's OpenROAD flow at two corners
 
-The whole-circuit runs take about 300 CPU-minutes in all, against CI's 240, and more than 30 minutes
-of wall time on 8 cores: the overrun stays on signoff/pending (ci_budget), with the attempts to cut
+The whole-circuit runs take about 260 to 300 CPU-minutes in all, against CI's 240, and more than 30
+minutes of wall time on 8 cores: the overrun stays on signoff/pending (ci_budget), with the attempts to cut
 it in doc/failures/slcr-ci-budget.md.
