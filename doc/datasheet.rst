@@ -56,6 +56,8 @@ Power-down
   PD is released the reference starts (about 100 us at 27 C), then the loops run; the first harvest
   packets go to VBAT until CP_MPP has been seen low once, so that a charged CIN cannot lift vO out
   of its window.
+  Keep the load on VOUT at its idle level (the wake figures use 20 nA) until vO is in its window,
+  because nothing regulates vO while the reference starts.
 
 The logic (ctl) is clockless: SR latches of sg13g2 cells and a mutual-exclusion element between
 harvest and assist. It runs from vO on lv devices; the power switches, drivers, comparators CP_O and
@@ -205,13 +207,13 @@ Characteristics
      -
      -
      - S+E, idle
-   * - power-down release to vO in its window, vo0 0.8 / 1.0 V
+   * - power-down release to vO in its window, vo0 0.8 / 1.0 V, 20 nA load
      - at most 1000 us
      - 108.0 / 99.7 us
      - run stops / 224.0 us
      - 49.6 / 42.0 us
      - S+E, wake
-   * - the same with CIN charged to vS 0.5 V
+   * - the same with CIN charged to vS 0.5 V, 20 nA load
      - at most 1000 us
      - 108.0 / 99.7 us
      - 234.1 / 224.0 us

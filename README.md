@@ -49,8 +49,8 @@ it costs; `signoff/pending` lists every open item with its reason.
 | tes: harvest energize time | 1.4 to 3.2 us | 2.20 us | 2.65 us | 1.80 us | met |
 | i_ctl: controller current at 20 nA | at most 30 nA | 27.8 nA | | | met |
 | i_pd: controller current in power-down | at most 5 nA | 4.84 nA | | | met |
-| wake: release to vO settled (vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | run stops / 224.0 us | 49.6 / 42.0 us | open at ss_cold |
-| wake_charged_cin (vS 0.5 V, vo0 0.8 / 1.0 V) | at most 1000 us | 108.0 / 99.7 us | 234.1 / 224.0 us | (the row wake) | met |
+| wake: release to vO settled (vo0 0.8 / 1.0 V, 20 nA load) | at most 1000 us | 108.0 / 99.7 us | run stops / 224.0 us | 49.6 / 42.0 us | open at ss_cold |
+| wake_charged_cin (vS 0.5 V, vo0 0.8 / 1.0 V, 20 nA load) | at most 1000 us | 108.0 / 99.7 us | 234.1 / 224.0 us | (the row wake) | met |
 | ref_start, ref_start_voutc_low | at most 1000 us | 0.5 to 1.2 us over ramps, corners and VOUTC 0.8 / 1.0 V | | | met |
 | mpp_resume (own row) | at least 2 packets | 2 | | | met |
 | model_tr_rise: model's tR+ against the transistors' | at most 20 % | 1.34 % (8.74 against 8.86 us) | 1.93 % | 1.28 % | met |
